@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile: netlists, the main wake run and the tests
+# ------------------------------------------------------------------------------
+CELLS     := enbuf core amp_pair amp bias startup ota vi rstring trim
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+SIGNOFF   := signoff
+CONFIG    := signoff/hurvane.toml
+
+.PHONY: all netlists schematics wake test unit signoff clean
+
+all: wake
+
+# Schematics and netlists
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch: cells/%.cell scripts/mkcell.tcl
+	tclsh scripts/mkcell.tcl $<
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
+
+# Main job: the whole circuit woken at the typical corner
+wake: netlists
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+# Tests
+unit:
+	tclsh tests/run_unit.tcl
+
+signoff: netlists
+	$(SIGNOFF) run $(CONFIG)
+
+test: netlists unit signoff
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

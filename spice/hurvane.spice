@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* hurvane.spice: fast-wake bandgap current reference, top level
+* ------------------------------------------------------------------------------
+.include bgamp.spice
+
+.subckt hurvane VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUT
+
+* Enable
+xen    VDD VSS EN en_i enb_i                      enbuf
+
+* Bandgap loop
+xcore  vbg va vb VSS                              core
+xamp   VDD VSS vb va vg d1 d2 ib_amp en_i enb_i   bgamp
+xbias  VDD vg vbg ib_amp ib_ota enb_i             bias
+xsu    VDD VSS vg d1 d2 en_i enb_i                startup
+
+* Voltage to current
+xota   VDD VSS vbg top gf ib_ota en_i enb_i       ota
+xvi    VDD VSS gf top IOUT en_i enb_i             vi
+xstr   top t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 rstring
+xtrim  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++      TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS en_i       trim
+
+.ends hurvane
