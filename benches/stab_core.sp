@@ -1,0 +1,79 @@
+hurvane core loop gain
+* ------------------------------------------------------------------------------
+* stab_core.sp: core loop gain, broken at vg
+* ------------------------------------------------------------------------------
+.include ../spice/hurvane.spice
+
+* The top level with the loop opened at vg: the amplifier drives vg, which
+* also carries a replica of the bias gates, and the bias and the core hang on
+* vgl, driven through the break.
+.subckt hurvane_open VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUT
+xen    VDD VSS EN en_i enb_i                      enbuf
+xcore  vbg va vb VSS                              core
+xamp   VDD VSS vb va vg d1 d2 ib_amp en_i enb_i   bgamp
+xbias  VDD vgl vbg ib_amp ib_ota enb_i            bias
+xsu    VDD VSS vg d1 d2 en_i enb_i                startup
+xota   VDD VSS vbg top gf ib_ota en_i enb_i       ota
+xvi    VDD VSS gf top IOUT en_i enb_i             vi
+xstr   top t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 rstring
+xtrim  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++      TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS en_i       trim
+xrep   VDD vg rep_vbg rep_ib_amp rep_ib_ota enb_i bias
+vrep1  rep_vbg    VSS 1.2
+vrep2  rep_ib_amp VSS 1.2
+vrep3  rep_ib_ota VSS 2.5
+
+* Break: DC closed through the inductor, AC driven on the bias side
+lbreak vg vgl 1e9
+cdrive vgl vac 1
+vac    vac VSS dc 0 ac 1
+.ends hurvane_open
+
+* Supply, enable, code 0111 (DC: an operating point sees t = 0)
+vdd    vdd    0      {vdd}
+ven    en_drv 0      {vdd}
+ren    en_drv en     1k
+vtrim0 drive0 0      {vdd}
+vtrim1 drive1 0      {vdd}
+vtrim2 drive2 0      {vdd}
+vtrim3 drive3 0      0
+rtrim0 drive0 trim0  1k
+rtrim1 drive1 trim1  1k
+rtrim2 drive2 trim2  1k
+rtrim3 drive3 trim3  1k
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane_open
+.include load.inc
+
+.include nodeset.inc
+.nodeset v(xdut.xsu.trip)={vdd} v(xdut.xsu.arm)=0 v(xdut.gf)=2.04 v(xdut.top)=1.2
+.nodeset v(xdut.xvi.gm)={vdd-1.10} v(xdut.xvi.gc)={vdd-1.50} v(xdut.xvi.nb)=0.92
+.nodeset v(xdut.t0)=0.01  v(xdut.t1)=0.01  v(xdut.t2)=0.01  v(xdut.t3)=0.01
+.nodeset v(xdut.t4)=0.01  v(xdut.t5)=0.01  v(xdut.t6)=0.01  v(xdut.t7)=0.01
+.nodeset v(xdut.t8)=0.01  v(xdut.t9)=0.01  v(xdut.t10)=0.01 v(xdut.t11)=0.01
+.nodeset v(xdut.t12)=0.01 v(xdut.t13)=0.01 v(xdut.t14)=0.01 v(xdut.t15)=0.01
+
+.nodeset v(xdut.vgl)={vdd-1.35}
+.options itl1=1000
+.csparam r2a = 95.5e3
+
+.control
+op
+let i_core = (v(xdut.vbg) - v(xdut.va))/r2a
+print i_core
+if i_core > 1e-6
+  ac dec 40 10 100meg
+  let loop_gain = -v(xdut.vg)/v(xdut.vgl)
+  let gain_db  = db(loop_gain)
+  let phase    = 180/pi*cph(loop_gain)
+  meas ac ugb_hz    when gain_db=0 fall=1
+  meas ac phase_ugb find phase when gain_db=0 fall=1
+  meas ac dc_gain_db find gain_db at=10
+  let pm_deg  = 180 + phase_ugb
+  let ugb_mhz = ugb_hz/1e6
+  print pm_deg ugb_mhz dc_gain_db
+else
+  echo "core dead: no loop gain"
+end
+.endc
+.end
