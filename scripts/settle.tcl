@@ -159,5 +159,16 @@ set final [tail_mean $times $current $tail]
 if {$final <= 0} {
     fail "final Io is [format %.3g $final] A: no current delivered, or the probe is reversed"
 }
+set t_tail [expr {[lindex $times end] - $tail}]
+set tail_values {}
+foreach t $times value $current {
+    if {$t >= $t_tail} {
+        lappend tail_values $value
+    }
+}
+set spread [expr {[tcl::mathfunc::max {*}$tail_values] - [tcl::mathfunc::min {*}$tail_values]}]
+if {$spread > $band * $final} {
+    fail "Io still moves by [format %.2g [expr {100.0 * $spread / $final}]]% in the last [format %.3g [expr {$tail * 1e6}]] us: not settled"
+}
 set t_settle [settle_time $times $current $t_edge $final $band]
 puts [format "t_settle_us = %.4f" [expr {($t_settle - $t_edge) * 1e6}]]

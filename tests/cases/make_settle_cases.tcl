@@ -83,9 +83,37 @@ write_case settle_reversed.dat {{t} {
     list $en $io
 }}
 
-# Never settles inside the run, which must fail
+# Still rising at the end of the run, which must fail
 write_case settle_late.dat {{t} {
+    set en [enable_high $t 1e-6]
+    set io [expr {$t < 1.2e-6 ? 0.0 : 16e-6 * (1 - exp(-($t - 1.2e-6) / 200e-6))}]
+    list $en $io
+}}
+
+# Slow enough to look flat at the end, but still moving: must fail
+write_case settle_slow.dat {{t} {
     set en [enable_high $t 1e-6]
     set io [expr {$t < 1.2e-6 ? 0.0 : 16e-6 * (1 - exp(-($t - 1.2e-6) / 20e-6))}]
     list $en $io
 }}
+
+# EN never rises, which must fail
+write_case settle_no_edge.dat {{t} {
+    list 0.0 16e-6
+}}
+
+# A garbled number and a missing column, which must fail
+set handle [open [file join $here settle_exp.dat] r]
+set lines [split [string trim [read $handle]] "\n"]
+close $handle
+set fields [regexp -all -inline {\S+} [lindex $lines 500]]
+set garbled [lreplace $lines 500 500 " [lindex $fields 0]  [lindex $fields 1]  1.6e-O5"]
+set handle [open [file join $here settle_garbled.dat] w]
+puts $handle [join $garbled "\n"]
+close $handle
+set handle [open [file join $here settle_no_column.dat] w]
+puts $handle " time            v(en)"
+foreach line [lrange $lines 1 end] {
+    puts $handle [join [lrange [regexp -all -inline {\S+} $line] 0 1] "  "]
+}
+close $handle
