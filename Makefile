@@ -17,12 +17,16 @@ schematics: $(CELLS:%=cells/%.sch)
 cells/%.sch: cells/%.cell scripts/mkcell.tcl
 	tclsh scripts/mkcell.tcl $<
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) benches/nodeset.inc
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
+benches/nodeset.inc: cells/core.cell scripts/mknodeset.tcl
+	tclsh scripts/mknodeset.tcl cells/core.cell $@
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so it
+# runs with a home of its own inside build/
 build/netlist/%.spice: cells/%.sch
-	@mkdir -p build/netlist "$(HOME)/.xschem"
-	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	@mkdir -p build/netlist build/home/.xschem
+	cd cells && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }

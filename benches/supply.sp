@@ -1,0 +1,34 @@
+supply: idle supply current of the woken circuit
+* ------------------------------------------------------------------------------
+* supply.sp: supply current less the delivered Io
+* ------------------------------------------------------------------------------
+.include ../spice/hurvane.spice
+
+vsup  vdd   0 {vdd}
+ven   en_s  0 pwl 0 0 1u 0 1.01u {vdd}
+ren   en_s  en 1k
+vhigh high  0 {vdd}
+vlow  low   0 0
+rt0   high  trim0 1k
+rt1   high  trim1 1k
+rt2   high  trim2 1k
+rt3   low   trim3 1k
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
+.include load.inc
+
+.save i(vsup) i(vio) v(xdut.xsu.trip)
+
+.control
+tran 5n 40u
+let idd = -i(vsup)
+meas tran i_supply avg idd    from=38u to=40u
+meas tran io       avg i(vio) from=38u to=40u
+let supply_total_ua = i_supply * 1e6
+let io_delivered_ua = io * 1e6
+let idd_ua = supply_total_ua - io_delivered_ua
+echo "supply_total_ua = $&supply_total_ua"
+echo "io_delivered_ua = $&io_delivered_ua"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

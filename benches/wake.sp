@@ -1,0 +1,129 @@
+wake: Io from EN rising, code 0111
+* ------------------------------------------------------------------------------
+* wake.sp: wake transient from enable, start-up diagnostics
+* ------------------------------------------------------------------------------
+.include ../spice/hurvane.spice
+
+* Supply, enable, trim
+.param en_dc = 0
+vsup  vdd   0 {vdd}
+ven   en_s  0 pwl 0 {en_dc} 1u {en_dc} 1.01u {vdd}
+ren   en_s  en 1k
+vhigh high  0 {vdd}
+vlow  low   0 0
+rt0   high  trim0 1k
+rt1   high  trim1 1k
+rt2   high  trim2 1k
+rt3   low   trim3 1k
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
+.include load.inc
+
+* Woken-circuit nodesets, for the operating point that the final Io is held to
+.include nodeset.inc
+.include vi_nodeset.inc
+
+* Gear integration, because trapezoidal steps ring on i(vio) by 4% peak to peak
+.options method=gear itl1=1000
+
+.csparam r2a = 95.5e3
+.csparam vdd_cs = {vdd}
+
+.save v(en) i(vio) v(xdut.vbg) v(xdut.va) v(xdut.vb) v(xdut.vg) v(xdut.d1) v(xdut.d2)
++ v(xdut.ib_amp) v(xdut.ib_ota) v(xdut.top) v(xdut.gf) v(xdut.xsu.arm) v(xdut.xsu.trip)
++ v(xdut.xsu.inject) @m.xdut.xsu.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Wake transient
+tran 5n 40u
+let i_core = (v(xdut.vbg) - v(xdut.va)) / r2a
+let i_inject = @m.xdut.xsu.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]
+let half = vdd_cs / 2
+meas tran io_tran   avg i(vio)              from=38u to=40u
+meas tran trip_end  avg v(xdut.xsu.trip)    from=38u to=40u
+meas tran gate_end  avg v(xdut.xsu.inject)  from=38u to=40u
+meas tran core_end  avg i_core              from=38u to=40u
+
+* Start-up at the trip
+let t_en = -1
+let t_trip = -1
+let t_first = -1
+meas tran t_en    when v(en)=half rise=1
+meas tran t_trip  when v(xdut.xsu.trip)=half rise=1
+meas tran t_first when v(xdut.xsu.inject)=half fall=1
+if t_trip > 0
+  meas tran trip_vg   find v(xdut.vg) at=$&t_trip
+  meas tran trip_d1   find v(xdut.d1) at=$&t_trip
+  meas tran trip_gf   find v(xdut.gf) at=$&t_trip
+  meas tran trip_core find i_core     at=$&t_trip
+  meas tran i_inj_peak max   i_inject from=$&t_en to=$&t_trip
+  meas tran q_first    integ i_inject from=$&t_en to=$&t_first
+  meas tran q_total    integ i_inject from=$&t_en to=$&t_trip
+  let trip_t_us = (t_trip - t_en) * 1e6
+  let first_pulse_us = (t_first - t_en) * 1e6
+  let trip_core_ua = trip_core * 1e6
+  let i_inj_peak_ua = i_inj_peak * 1e6
+  let q_first_pc = q_first * 1e12
+  let q_total_pc = q_total * 1e12
+  echo "trip_t_us = $&trip_t_us"
+  echo "trip_vg_v = $&trip_vg"
+  echo "trip_d1_v = $&trip_d1"
+  echo "trip_ota_out_v = $&trip_gf"
+  echo "trip_core_ua = $&trip_core_ua"
+  echo "inject_peak_ua = $&i_inj_peak_ua"
+  echo "inject_first_pulse_us = $&first_pulse_us"
+  echo "inject_first_charge_pc = $&q_first_pc"
+  echo "inject_charge_pc = $&q_total_pc"
+end
+let core_end_ua = core_end * 1e6
+echo "core_final_ua = $&core_end_ua"
+
+* The waveform goes out now and is renamed only if every check passes
+wrdata wake_tran.dat v(en) i(vio)
+
+* Operating point at the same code, from the woken-circuit nodesets
+alterparam en_dc = $&vdd_cs
+set io_tran_v = $&io_tran
+set trip_end_v = $&trip_end
+set gate_end_v = $&gate_end
+set half_v = $&half
+reset
+op
+let io_tran_s = $io_tran_v
+let trip_end_s = $trip_end_v
+let gate_end_s = $gate_end_v
+let half = $half_v
+let io_op = i(vio)
+let core_op = (v(xdut.vbg) - v(xdut.va)) / r2a
+let io_op_ua = io_op * 1e6
+echo "io_op_ua = $&io_op_ua"
+
+* Checks
+let ok = 1
+if trip_end_s < half
+  echo "wake check failed: the start-up latch has not tripped"
+  let ok = 0
+end
+if gate_end_s > 0.3
+  echo "wake check failed: the injector gate is still high"
+  let ok = 0
+end
+if core_op < 1e-6
+  echo "wake check failed: the operating point has a dead core"
+  let ok = 0
+end
+let io_diff = abs(io_tran_s - io_op) / (abs(io_op) + 1e-12)
+if io_diff > 0.01
+  echo "wake check failed: final Io differs from the operating point by more than 1%"
+  let ok = 0
+end
+if ok > 0
+  let io_ua = io_tran_s * 1e6
+  echo "io_ua = $&io_ua"
+  shell mv wake_tran.dat wake.dat
+end
+.endc
+.end
