@@ -7,7 +7,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF   := signoff
 CONFIG    := signoff/hurvane.toml
 
-.PHONY: all netlists schematics wake test unit signoff clean
+.PHONY: all netlists schematics wake test unit test-startup signoff clean
 
 all: wake
 
@@ -39,10 +39,13 @@ wake: netlists
 unit:
 	tclsh tests/run_unit.tcl
 
+test-startup: netlists
+	tclsh tests/startup_injector.tcl
+
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
 
-test: netlists unit signoff
+test: netlists unit test-startup signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -20,12 +20,7 @@ rtrim3 drive3 trim3  1k
 xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .include load.inc
 .include nodeset.inc
-.nodeset v(xdut.xsu.trip)={vdd} v(xdut.xsu.arm)=0 v(xdut.gf)=2.04 v(xdut.top)=1.2
-.nodeset v(xdut.xvi.gm)={vdd-1.10} v(xdut.xvi.gc)={vdd-1.50} v(xdut.xvi.nb)=0.92
-.nodeset v(xdut.t0)=0.01  v(xdut.t1)=0.01  v(xdut.t2)=0.01  v(xdut.t3)=0.01
-.nodeset v(xdut.t4)=0.01  v(xdut.t5)=0.01  v(xdut.t6)=0.01  v(xdut.t7)=0.01
-.nodeset v(xdut.t8)=0.01  v(xdut.t9)=0.01  v(xdut.t10)=0.01 v(xdut.t11)=0.01
-.nodeset v(xdut.t12)=0.01 v(xdut.t13)=0.01 v(xdut.t14)=0.01 v(xdut.t15)=0.01
+.include vi_nodeset.inc
 
 .options itl1=1000 reltol=1e-5
 .csparam r2a = 95.5e3

@@ -16,9 +16,7 @@ hurvane Io noise at 300 Hz
 *   for the Ron measurement.
 .subckt hurvane_noise VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUT
 xen    VDD VSS EN en_i enb_i                      enbuf
-xcore  vbg va vb VSS                              core
-xamp   VDD VSS vb va vg d1 d2 ib_amp en_i enb_i   bgamp
-xbias  VDD vg vbg ib_amp ib_ota enb_i             bias
+xloop  VDD VSS vg vg vbg va vb d1 d2 ib_amp ib_ota en_i enb_i bgloop
 xsu    VDD VSS vg d1 d2 en_i enb_i                startup
 xota   VDD VSS vbg top gf ib_ota en_i enb_i       ota
 xvi    VDD VSS gf top IOUT en_i enb_i             vi
@@ -138,14 +136,14 @@ foreach device xmna xmnb
 end
 let s_amp = 0
 foreach device xamp.xml1 xamp.xml2
-  let s_amp = s_amp + onoise_total.m.xdut.xamp.{$device}.msky130_fd_pr__nfet_g5v0d10v5^2/band
+  let s_amp = s_amp + onoise_total.m.xdut.xloop.xamp.{$device}.msky130_fd_pr__nfet_g5v0d10v5^2/band
 end
 foreach device xm1a xm1b xm1c xm1d xm2a xm2b xm2c xm2d
-  let s_amp = s_amp + onoise_total.m.xdut.xamp.xpair.{$device}.msky130_fd_pr__pfet_g5v0d10v5^2/band
+  let s_amp = s_amp + onoise_total.m.xdut.xloop.xamp.xpair.{$device}.msky130_fd_pr__pfet_g5v0d10v5^2/band
 end
 let s_core_pnp = 0
 foreach device xq1 xq2_1 xq2_2 xq2_3 xq2_4 xq2_5 xq2_6 xq2_7 xq2_8
-  let s_core_pnp = s_core_pnp + onoise_total_q.xdut.xcore.{$device}.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2/band
+  let s_core_pnp = s_core_pnp + onoise_total_q.xdut.xloop.xcore.{$device}.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2/band
 end
 let s_string_xhigh = 0
 foreach device rnx_top rnx15 rnx14 rnx13 rnx12 rnx11 rnx10 rnx9 rnx8

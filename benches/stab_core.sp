@@ -5,13 +5,12 @@ hurvane core loop gain
 .include ../spice/hurvane.spice
 
 * The top level with the loop opened at vg: the amplifier drives vg, which
-* also carries a replica of the bias gates, and the bias and the core hang on
-* vgl, driven through the break.
+* also carries the start-up and a replica of the bias gates, and the bias
+* and the core hang on vgl, driven through the break. Only the loop's own
+* wiring comes from bgloop; the rest repeats the top level.
 .subckt hurvane_open VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUT
 xen    VDD VSS EN en_i enb_i                      enbuf
-xcore  vbg va vb VSS                              core
-xamp   VDD VSS vb va vg d1 d2 ib_amp en_i enb_i   bgamp
-xbias  VDD vgl vbg ib_amp ib_ota enb_i            bias
+xloop  VDD VSS vg vgl vbg va vb d1 d2 ib_amp ib_ota en_i enb_i bgloop
 xsu    VDD VSS vg d1 d2 en_i enb_i                startup
 xota   VDD VSS vbg top gf ib_ota en_i enb_i       ota
 xvi    VDD VSS gf top IOUT en_i enb_i             vi
@@ -46,12 +45,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane_open
 .include load.inc
 
 .include nodeset.inc
-.nodeset v(xdut.xsu.trip)={vdd} v(xdut.xsu.arm)=0 v(xdut.gf)=2.04 v(xdut.top)=1.2
-.nodeset v(xdut.xvi.gm)={vdd-1.10} v(xdut.xvi.gc)={vdd-1.50} v(xdut.xvi.nb)=0.92
-.nodeset v(xdut.t0)=0.01  v(xdut.t1)=0.01  v(xdut.t2)=0.01  v(xdut.t3)=0.01
-.nodeset v(xdut.t4)=0.01  v(xdut.t5)=0.01  v(xdut.t6)=0.01  v(xdut.t7)=0.01
-.nodeset v(xdut.t8)=0.01  v(xdut.t9)=0.01  v(xdut.t10)=0.01 v(xdut.t11)=0.01
-.nodeset v(xdut.t12)=0.01 v(xdut.t13)=0.01 v(xdut.t14)=0.01 v(xdut.t15)=0.01
+.include vi_nodeset.inc
 
 .nodeset v(xdut.vgl)={vdd-1.35}
 .options itl1=1000
@@ -66,6 +60,13 @@ if i_core > 1e-6
   let loop_gain = -v(xdut.vg)/v(xdut.vgl)
   let gain_db  = db(loop_gain)
   let phase    = 180/pi*cph(loop_gain)
+
+  * Negative feedback starts at 0 degrees. A loop that starts at 180 has
+  * positive feedback at DC, and is moved to -180 so that its margin reads
+  * negative.
+  if phase[0] > 90
+    let phase = phase - 360
+  end
   meas ac ugb_hz    when gain_db=0 fall=1
   meas ac phase_ugb find phase when gain_db=0 fall=1
   meas ac dc_gain_db find gain_db at=10

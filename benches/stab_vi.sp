@@ -10,9 +10,7 @@ hurvane V-I loop gain and phase margin
 * step with hurvane.spice.
 .subckt hurvane_vi_break VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUT
 xen    VDD VSS EN en_i enb_i                      enbuf
-xcore  vbg va vb VSS                              core
-xamp   VDD VSS vb va vg d1 d2 ib_amp en_i enb_i   bgamp
-xbias  VDD vg vbg ib_amp ib_ota enb_i             bias
+xloop  VDD VSS vg vg vbg va vb d1 d2 ib_amp ib_ota en_i enb_i bgloop
 xsu    VDD VSS vg d1 d2 en_i enb_i                startup
 xota   VDD VSS vbg inm gf ib_ota en_i enb_i       ota
 xvi    VDD VSS gf top IOUT en_i enb_i             vi

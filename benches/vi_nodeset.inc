@@ -1,13 +1,16 @@
 * ------------------------------------------------------------------------------
 * vi_nodeset.inc: woken-state nodesets for the V-I side and start-up latch
 * ------------------------------------------------------------------------------
-* Included after nodeset.inc, which covers the bandgap loop. Values from the
-* woken circuit at tt. The OTA tail node sits a |Vgs| above Vbg whatever the
-* supply, and the start-up latch is set tripped, so that the injector is off
-* as it is after a wake.
+* Included after nodeset.inc, which covers the bandgap loop and gives ns_temp.
+* Values from the woken circuit at the end of a wake at tt, ss_cold and
+* ff_hot, as straight lines in temperature. The OTA tail node sits a |Vgs|
+* above Vbg whatever the supply, and the start-up latch is set tripped, so
+* that the injector is off as it is after a wake.
 .nodeset v(xdut.ib_amp)=1.2        v(xdut.ib_ota)={min(2.5, vdd-0.2)}
-.nodeset v(xdut.gf)=2.05           v(xdut.top)={ns_vbg}
-.nodeset v(xdut.xvi.gm)={vdd-1.1}  v(xdut.xvi.gc)={vdd-1.5}  v(xdut.xvi.nb)=0.92
+.nodeset v(xdut.gf)={2.044 - 1.45e-3*(ns_temp - 27)}   v(xdut.top)={ns_vbg}
+.nodeset v(xdut.xvi.gm)={vdd - 1.102 + 1.8e-3*(ns_temp - 27)}
+.nodeset v(xdut.xvi.gc)={vdd - 1.505 + 0.75e-3*(ns_temp - 27)}
+.nodeset v(xdut.xvi.nb)={0.923 - 1.15e-3*(ns_temp - 27)}
 .nodeset v(xdut.xsu.trip)={vdd}    v(xdut.xsu.arm)=0
 .nodeset v(xdut.xsu.sense)=0       v(xdut.xsu.sense_mid)=0
 

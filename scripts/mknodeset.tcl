@@ -33,15 +33,16 @@ set header {
 .param ns_ratio = {xhigh_rs_t/xhigh_rs25}
 .param ns_temp  = {25 + (-ns_tc1 - sqrt(ns_tc1*ns_tc1 - 4*2.7e-6*(1 - ns_ratio)))/(2*2.7e-6)}
 .param ns_vt    = {8.617e-5*(ns_temp + 273.15)}
-.param ns_vbe   = {0.722 - 2.06e-3*(ns_temp - 27)}
+.param ns_vbe   = {0.722 - 1.63e-3*(ns_temp - 27)}
+.param ns_vsg   = {1.158 - 1.25e-3*(ns_temp - 27)}
 .param ns_vbg   = 1.2
 .param ns_e2    = {ns_vbe - ns_vt*log(8)}
 
 * Loop nodes
 .nodeset v(xdut.vbg)={ns_vbg} v(xdut.va)={ns_vbe} v(xdut.vb)={ns_vbe}
-.nodeset v(xdut.vg)={vdd-1.35} v(xdut.xamp.xamp.vbp)={vdd-1.35}
-.nodeset v(xdut.d1)=1.0 v(xdut.d2)=1.0 v(xdut.xamp.s)={ns_vbe+1.1}
-.nodeset v(xdut.xcore.e2)={ns_e2}
+.nodeset v(xdut.vg)={vdd-1.35} v(xdut.xloop.xamp.xamp.vbp)={vdd-1.35}
+.nodeset v(xdut.d1)=1.0 v(xdut.d2)=1.0 v(xdut.xloop.xamp.s)={ns_vbe+ns_vsg}
+.nodeset v(xdut.xloop.xcore.e2)={ns_e2}
 }
 
 proc chain_lines {links from to} {
@@ -51,7 +52,7 @@ proc chain_lines {links from to} {
     foreach link [lrange $links 0 end-1] {
         incr index
         set node [lindex $link 1]
-        lappend lines ".nodeset v(xdut.xcore.[string tolower $node])={$from - ($from - $to)*$index/$count}"
+        lappend lines ".nodeset v(xdut.xloop.xcore.[string tolower $node])={$from - ($from - $to)*$index/$count}"
     }
     return $lines
 }

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * hurvane.spice: fast-wake bandgap current reference, top level
 * ------------------------------------------------------------------------------
-.include bgamp.spice
+.include bgloop.spice
 
 .subckt hurvane VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 IOUT
 
@@ -9,9 +9,7 @@
 xen    VDD VSS EN en_i enb_i                      enbuf
 
 * Bandgap loop
-xcore  vbg va vb VSS                              core
-xamp   VDD VSS vb va vg d1 d2 ib_amp en_i enb_i   bgamp
-xbias  VDD vg vbg ib_amp ib_ota enb_i             bias
+xloop  VDD VSS vg vg vbg va vb d1 d2 ib_amp ib_ota en_i enb_i bgloop
 xsu    VDD VSS vg d1 d2 en_i enb_i                startup
 
 * Voltage to current

@@ -1,0 +1,137 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst: faults found in the plan, fixes and covering runs
+.. ------------------------------------------------------------------------------
+
+=======================
+Hurvane design review
+=======================
+
+1 Review of the plan
+====================
+
+The plan was read against the specification by reviewers who had no part in
+it, working each failing case by hand from the kit's model files. Nothing was
+simulated in the review itself. Each fault below is kept with its severity,
+the fix now in the design, the bench or run that covers it and that run's
+result. Figures are from the schematic at tt, ss_cold and ff_hot, in that
+order, from ``signoff run signoff/hurvane.toml`` of this landing where the
+bench is a row's, and from ``signoff sim signoff/hurvane.toml BENCH --corner C``
+or a development deck where that is named.
+
+The faults and their status are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 14 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - The start-up trips on the core current alone, before the amplifier can hold vg, so with EN tied high and a slow supply, or after a power-down with charge left on the Miller capacitor, the loop decays to zero current.
+     - fatal
+     - The trip needs the sense current and the amplifier conducting (D1 or D2 above one threshold). The injector is also stopped by the sense, so the core waits near its target. D1 is shorted to D2 while the injector runs. The latch powers up armed.
+     - wake and ramp at every corner; the injector fault
+     - Wake 2.07, 5.00 and 2.73 us. On the 1 ms ramp the latch trips at VDD 1.69, 2.02 and 1.31 V, and Io after each of the three rises is 15.84, 13.72 and 18.33 uA, the wake's Io. A tenth-size injector still wakes the core (3.6 us at tt, signoff sim of a patched copy) and is caught by the start-up's own test of its 20 to 50 uA budget.
+   * - R2
+     - With EN low, D1 floats and the vg pull-up kicks it through the Miller capacitor, so stage 2 fights the pull-up with about 100 uA at ff_hot.
+     - serious
+     - D1 and D2 are clamped to VSS with EN low.
+     - pd, from a woken state
+     - 8.1, 5.5 and 18.3 nA, the larger of the readings 5 us and 50 us after EN falls (signoff sim at tt and ss_cold, the row at ff_hot).
+   * - R3
+     - Operating-point benches can converge to the zero-current state and read a figure from a dead core.
+     - serious
+     - Every DC and AC bench starts from nodesets of the woken circuit, resistor-chain nodes included, and prints only with more than 1 uA in the core.
+     - drift and mc without nodesets, at tt and ss_cold
+     - Without nodesets (development copies of the two benches), drift found the dead core at 5 of 12 temperatures at tt and at ss_cold and printed no figure, and mc gave no figure in 16 of 30 samples at tt and 26 of 30 at ss_cold. With the nodesets every point is alive.
+   * - R4
+     - Four 2% bits cannot span the string's spread with one spare step.
+     - serious
+     - Typical between codes 0111 and 1000, generic poly 4 um wide, step 1.97%. The spare step is out of reach and stays listed.
+     - trim at every corner
+     - Codes 8, 15 and 0. err27 0.96, 0.01 and 0.02%. Code needed 7.51, 14.99 and 0.01, so there is no spare step, as analysed. Listed as pending.
+   * - R5
+     - A PTAT cascode bias starves the mirror at ss_cold and line regulation collapses.
+     - serious
+     - The cascodes are biased from a 1:16 sample of the mirror's own current.
+     - line at every corner, with the mirror's Vds - Vdsat
+     - Line 0.038, 0.053 and 0.092%. The main mirror devices keep at least 0.158, 0.128 and 0.197 V above Vdsat.
+   * - R6
+     - The Io temperature budget left out the string's tc2 and the corner shift of xhigh's tc1.
+     - minor
+     - The string's TC is tilted to centre its bow (see the note below the table).
+     - trim over -40 to 125 C and 2.7 to 3.6 V at every corner
+     - Trimmed error 1.46, 1.14 and 0.54%.
+   * - R7
+     - R2/R1 of 9.8 is not the zero-drift ratio for this kit.
+     - minor
+     - The ratio is set by a drift sweep with xhigh's TC restored.
+     - drift at every corner
+     - 35 units against 4 (8.75): 6.6, 6.4 and 6.8 ppm/C.
+   * - R8
+     - The offset budget used a device's mismatch figure for the pair and left out the load and R2a : R2b.
+     - minor
+     - Pair 1200 um2 a side, loads 400 um2 each.
+     - mc, 30 samples at tt
+     - sigma/mean 0.70% (2.1% at 3 sigma). Each device's share was not run.
+   * - R9
+     - The OTA output slews too slowly at ss_cold for a 3 us wake.
+     - minor
+     - OTA output load under 0.5 pF (a 0.3 pF MIM). The tail boost during injection is not built.
+     - wake at ss_cold
+     - Wake 5.00 us at ss_cold. The 10 us limit is met and the 3 us stretch is not.
+   * - R10
+     - The noise budget left out the mirror and the OTA, and the kit gives the closed foot switch negative thermal noise.
+     - minor
+     - Mirror L = 4 um. The noise bench adds the xhigh bodies' thermal noise and replaces the switch's noise by 4kT/Ron.
+     - noise at every corner
+     - 25.0, 23.1 and 26.7 pA/rtHz against the 10 pA/rtHz stretch. Core pnp flicker (20.6 pA/rtHz) and the error amplifier (12.9) dominate at tt; the mirror adds 4.8 and the OTA 3.0.
+
+The string of R6 is built as parallel xhigh and generic pieces, because
+xhigh pieces in series gave false operating points. In parallel the bow turns
+over (tc2 near -0.8e-6 /C2), so the net tc1 is tilted to about +29 ppm/C
+instead of the planned -40 ppm/C.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan found three cases, each entered here and run on
+the built circuit. Each holds for the plan as written and is fixed in the
+design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Result
+   * - 1
+     - A latch that trips only on D1 cannot trip while the core is above its target (the amplifier then holds D1 low), so with a slow supply the injector stays on.
+     - The trip stack has D1 and D2 in parallel under the sense device, so it trips whichever side of the target the core is on.
+     - On the 1 ms ramp at tt the latch trips at 1.69 V. With the sense threshold raised about fivefold in a development copy, the core reached twice its target and the latch still tripped, at 2.20 V, and Io settled at 15.89 uA.
+   * - 2
+     - With the injector stuck on and Vbg lost, Io still passes the Io rows at ss_cold.
+     - wake and ramp print their figures only when the latch has tripped and the injector gate is low, and wake only when the final Io is within 1% of an operating point from the woken-circuit nodesets at the same code and corner.
+     - With the trip stack cut in a development netlist, the wake at ss_cold ended at 15.76 uA (13.72 uA when woken correctly), inside the io_corners range. The bench reported the latch not tripped, the injector gate high and Io 12% away from the operating point, and printed no figure.
+   * - 3
+     - A latch left tripped through a power cycle with EN tied high stays tripped, because its node keeps about 0.6 V.
+     - A 0.4 pF MIM from the armed node to VDD and long, stacked pull-downs make it come up armed. The ramp bench runs on, off for 10 ms, and on, and judges Io after each rise.
+     - With 0.6 V forced on the tripped node, the latch came up armed at all three corners. In the ramp bench's own cycle 0.21, 0.36 and 0 V remain on that node, and Io after the second rise is 15.84, 13.72 and 18.33 uA.
+
+3 Recorded cases
+================
+
+Two cases are recorded but not locked: a supply dip from 3.3 V to 1.5 V for
+20 us with EN high, and EN low for 1 us. They were run once in development
+decks at the three corners. In the dip the latch stays tripped (a supply dip
+is not detected, because that would need a standing current), the core stops
+at tt and ss_cold, and the loop restarts by itself: Io is back within 2% in
+3.2, 3.7 and 1.8 us after the supply returns. After the 1 us enable pulse the
+latch re-arms and the wake repeats, with Io within 2% in 1.77, 4.22 and
+2.39 us.

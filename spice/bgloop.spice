@@ -1,0 +1,12 @@
+* ------------------------------------------------------------------------------
+* bgloop.spice: bandgap core, error amplifier and bias
+* ------------------------------------------------------------------------------
+.include bgamp.spice
+
+* VGA is the amplifier's output and VG the bias gate line. The top level joins
+* them; the core loop-gain bench opens the loop between them.
+.subckt bgloop VDD VSS VGA VG VBG VA VB D1 D2 IB_AMP IB_OTA EN_I ENB_I
+xcore  VBG VA VB VSS                              core
+xamp   VDD VSS VB VA VGA D1 D2 IB_AMP EN_I ENB_I  bgamp
+xbias  VDD VG VBG IB_AMP IB_OTA ENB_I             bias
+.ends bgloop
