@@ -18,7 +18,8 @@ rt3   low   trim3 1k
 xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .include load.inc
 
-.save i(vsup) i(vio) v(xdut.xsu.trip)
+.save i(vsup) i(vio) v(xdut.xsu.trip) v(xdut.vbg) v(xdut.va)
+.csparam r2a = 95.5e3
 
 .control
 tran 5n 72u
@@ -36,6 +37,14 @@ let ipd_na = ipd_5us_na
 if ipd_50us_na > ipd_5us_na
   let ipd_na = ipd_50us_na
 end
-echo "ipd_na = $&ipd_na"
+
+* Power-down is entered from a woken state, so the core must be up first
+let i_core = (v(xdut.vbg) - v(xdut.va))/r2a
+meas tran core_woken avg i_core from=19u to=21u
+if core_woken > 1e-6
+  echo "ipd_na = $&ipd_na"
+else
+  echo "core dead before EN fell: no power-down figure"
+end
 .endc
 .end

@@ -17,7 +17,8 @@ rt3   low   trim3 1k
 xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .include load.inc
 
-.save i(vsup) i(vio) v(xdut.xsu.trip)
+.save i(vsup) i(vio) v(xdut.xsu.trip) v(xdut.vbg) v(xdut.va)
+.csparam r2a = 95.5e3
 
 .control
 tran 5n 40u
@@ -27,8 +28,16 @@ meas tran io       avg i(vio) from=38u to=40u
 let supply_total_ua = i_supply * 1e6
 let io_delivered_ua = io * 1e6
 let idd_ua = supply_total_ua - io_delivered_ua
+let i_core = (v(xdut.vbg) - v(xdut.va))/r2a
+meas tran core_end avg i_core from=38u to=40u
 echo "supply_total_ua = $&supply_total_ua"
 echo "io_delivered_ua = $&io_delivered_ua"
-echo "idd_ua = $&idd_ua"
+
+* A dead core draws little, so the figure counts only with the core up
+if core_end > 1e-6
+  echo "idd_ua = $&idd_ua"
+else
+  echo "core dead after the wake: no supply figure"
+end
 .endc
 .end

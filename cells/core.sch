@@ -120,7 +120,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 1200 0 0 {name=R2A_1 W=5.73 L=7.6 model=res_
 C {lab_pin.sym} 0 1170 0 0 {name=l76 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 0 1230 0 0 {name=l77 sig_type=std_logic lab=ra1}
 C {lab_pin.sym} -20 1200 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {2.7 kOhm unit, R2/R1 = 9 from the drift sweep} -40 1245 0 0 0.18 0.18 {}
+T {2.7 kOhm unit, R2/R1 = 8.75 from the drift sweep} -40 1245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 260 1200 0 0 {name=R2A_2 W=5.73 L=7.6 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 1170 0 0 {name=l79 sig_type=std_logic lab=ra1}
 C {lab_pin.sym} 260 1230 0 0 {name=l80 sig_type=std_logic lab=ra2}

@@ -105,28 +105,25 @@ proc pnp {name nets args} {
         "model=$model m=1 spiceprefix=X" [option_value $args -why ""]
 }
 
-proc rxhigh {name nets args} {
+# Kit passives sized by W and L: kind, symbol, attribute pattern, defaults
+proc passive {kind symbol pattern default_w default_l name nets options} {
     global kit_library
-    set w [option_value $args -w 1.41]
-    set l [option_value $args -l 10]
-    place_device rxh "$kit_library/res_xhigh_po.sym" $name $nets \
-        "W=$w L=$l model=res_xhigh_po spiceprefix=X mult=1" [option_value $args -why ""]
+    set w [option_value $options -w $default_w]
+    set l [option_value $options -l $default_l]
+    set attributes [string map [list @W $w @L $l] $pattern]
+    place_device $kind "$kit_library/$symbol" $name $nets $attributes [option_value $options -why ""]
+}
+
+proc rxhigh {name nets args} {
+    passive rxh res_xhigh_po.sym "W=@W L=@L model=res_xhigh_po spiceprefix=X mult=1" 1.41 10 $name $nets $args
 }
 
 proc rgeneric {name nets args} {
-    global kit_library
-    set w [option_value $args -w 4]
-    set l [option_value $args -l 10]
-    place_device rgp "$kit_library/res_generic_po.sym" $name $nets \
-        "W=$w L=$l model=res_generic_po spiceprefix=X mult=1" [option_value $args -why ""]
+    passive rgp res_generic_po.sym "W=@W L=@L model=res_generic_po spiceprefix=X mult=1" 4 10 $name $nets $args
 }
 
 proc mim {name nets args} {
-    global kit_library
-    set w [option_value $args -w 10]
-    set l [option_value $args -l 10]
-    place_device mim "$kit_library/cap_mim_m3_1.sym" $name $nets \
-        "model=cap_mim_m3_1 W=$w L=$l MF=1 spiceprefix=X" [option_value $args -why ""]
+    passive mim cap_mim_m3_1.sym "model=cap_mim_m3_1 W=@W L=@L MF=1 spiceprefix=X" 10 10 $name $nets $args
 }
 
 # Estimated wire load, an ideal capacitor until the cell is drawn
