@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inject}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {27 to 35 uA over corners, first pulse 40 to 60 ns} -40 45 0 0 0.18 0.18 {}
+T {26 to 35 uA over corners, first pulse 40 to 60 ns} -40 45 0 0 0.18 0.18 {}
 T {Injector gate, NOR of trip, ENB_I and sense} -40 110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MPG1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=gate_upper}
@@ -74,7 +74,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 520 600 0 0 {name=RS1 W=0.35 L=45 model=res_xh
 C {lab_pin.sym} 520 570 0 0 {name=l41 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 520 630 0 0 {name=l42 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 500 600 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {0.5 MOhm, sense threshold near MP0's target at tt} 480 645 0 0 0.18 0.18 {}
+T {0.66 MOhm with RS2, sense threshold near MP0's target at tt} 480 645 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 780 600 0 0 {name=RS2 W=0.35 L=45 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 570 0 0 {name=l44 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 780 630 0 0 {name=l45 sig_type=std_logic lab=VSS}

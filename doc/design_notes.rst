@@ -196,11 +196,13 @@ amplifier instead of far above it.
 5.2 Slow wake with a low sense threshold
 ----------------------------------------
 
-With a 1.14 MOhm sense resistor the injector held the core at about half its
-target, the amplifier woke on half its tail current, and the wake took 4.4 us
-(tt) and 5.5 us (ss_cold). A 0.5 MOhm resistor puts the threshold near the
-target at tt and brought the wake to 2.1 us (tt) and 4.2 us (ss_cold), before
-the change in 4.3 moved ss_cold to 5.0 us.
+With a 1.47 MOhm sense resistor (two 0.35 x 100 um xhigh pieces) the
+injector held the core at about half its target, the amplifier woke on half
+its tail current, and the wake took 4.4 us (tt) and 5.5 us (ss_cold). Two
+45 um pieces (0.66 MOhm at tt by the kit's narrow-width model, not the
+0.5 MOhm of the drawn squares) put the threshold near the target at tt and
+brought the wake to 2.1 us (tt) and 4.2 us (ss_cold), before the change in 5.3
+moved ss_cold to 5.0 us.
 
 5.3 Latch came up tripped after a power cycle
 ---------------------------------------------

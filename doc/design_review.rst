@@ -101,7 +101,9 @@ instead of the planned -40 ppm/C.
 
 A second reading of the plan found three cases, each entered here and run on
 the built circuit. Each holds for the plan as written and is fixed in the
-design.
+design. The development runs named in this section and the next were made
+on the start-up cell as it stands, before the string gained its VSS port
+(design notes, section 6.4), and were not repeated after that change.
 
 .. list-table::
    :header-rows: 1
