@@ -6,8 +6,10 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF   := signoff
 CONFIG    := signoff/hurvane.toml
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists schematics wake test unit test-startup signoff clean
+.PHONY: all netlists layout schematics wake test unit test-startup signoff clean
 
 all: wake
 
@@ -31,8 +33,17 @@ build/netlist/%.spice: cells/%.sch
 	    -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
 
+# Layouts: each Magic script writes NAME.gds in its working folder
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	    < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "layout of $* was not written (build/layout/$*.log)"; exit 1; }
+
 # Main job: the whole circuit woken at the typical corner
-wake: netlists
+wake: netlists layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 
 # Tests
@@ -42,10 +53,10 @@ unit:
 test-startup: netlists
 	tclsh tests/startup_injector.tcl
 
-signoff: netlists
+signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: netlists unit test-startup signoff
+test: netlists layout unit test-startup signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
