@@ -9,7 +9,7 @@ CONFIG    := signoff/hurvane.toml
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists layout schematics wake test unit test-startup signoff clean
+.PHONY: all netlists layout schematics wake test unit test-startup signoff crossings trim-mc clean
 
 all: wake
 
@@ -45,6 +45,19 @@ build/layout/%.gds: layout/%.tcl
 # Main job: the whole circuit woken at the typical corner
 wake: netlists layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+# Long runs outside CI, recorded in the design review. Each sample's figures
+# stay in its run folder under build/signoff.
+CROSSINGS := ff_hot_2v7,ss_cold_3v6,sf,fs,ss_cold_rclow,ff_hot_rchigh
+
+crossings: netlists layout
+	@mkdir -p build
+	$(SIGNOFF) sim -j 6 signoff/crossings/hurvane_crossings.toml \
+	    wake line pd supply stab_core stab_vi trim --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
+
+trim-mc: netlists layout
+	@mkdir -p build
+	$(SIGNOFF) sim -j 6 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 2>&1 | tee build/trim_mc.log
 
 # Tests
 unit:

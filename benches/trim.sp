@@ -25,8 +25,10 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .include nodeset.inc
 .include vi_nodeset.inc
 
-* Newton needs the iterations to reach the woken state
-.options itl1=1000
+* Newton needs the iterations to reach the woken state. The nominal step
+* leaves 0.03% to its limit, and at the default tolerance the steps scatter
+* by about that much, so the points are solved to the tolerance of mc.
+.options itl1=1000 reltol=1e-5
 
 * R2a is 35 units of 2.729 kOhm in the core
 .csparam r2a  = 95.5e3
