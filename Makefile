@@ -53,11 +53,13 @@ CROSSINGS := ff_hot_2v7,ss_cold_3v6,sf,fs,ss_cold_rclow,ff_hot_rchigh
 crossings: netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim -j 6 signoff/crossings/hurvane_crossings.toml \
-	    wake line pd supply stab_core stab_vi trim --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
+	    wake line pd supply stab_core stab_vi trim --corner $(CROSSINGS) \
+	    > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 trim-mc: netlists layout
 	@mkdir -p build
-	$(SIGNOFF) sim -j 6 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 2>&1 | tee build/trim_mc.log
+	$(SIGNOFF) sim -j 6 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 \
+	    > build/trim_mc.log 2>&1; status=$$?; cat build/trim_mc.log; exit $$status
 
 # Tests
 unit:
