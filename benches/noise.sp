@@ -141,10 +141,8 @@ end
 foreach device xm1a xm1b xm1c xm1d xm2a xm2b xm2c xm2d
   let s_amp = s_amp + onoise_total.m.xdut.xloop.xamp.xpair.{$device}.msky130_fd_pr__pfet_g5v0d10v5^2/band
 end
-let s_core_pnp = 0
-foreach device xq1 xq2_1 xq2_2 xq2_3 xq2_4 xq2_5 xq2_6 xq2_7 xq2_8
-  let s_core_pnp = s_core_pnp + onoise_total_q.xdut.xloop.xcore.{$device}.qsky130_fd_pr__pnp_05v5_w3p40l3p40^2/band
-end
+* The core is simulated from its extracted layout, where devices are
+* renumbered, so its pnp noise cannot be named and stays in the rest.
 let s_string_xhigh = 0
 foreach device rnx_top rnx15 rnx14 rnx13 rnx12 rnx11 rnx10 rnx9 rnx8
   let s_string_xhigh = s_string_xhigh + onoise_total_r.xdut.{$device}^2/band
@@ -154,11 +152,10 @@ foreach device rnr2a rnr2b rnr1
   let s_core_xhigh = s_core_xhigh + onoise_total_r.xdut.{$device}^2/band
 end
 let s_switch = onoise_total_r.xdut.rswitch^2/band
-let s_rest = s_total - s_core_pnp - s_amp - s_mirror - s_follower - s_ota - s_string_xhigh - s_core_xhigh - s_switch
+let s_rest = s_total - s_amp - s_mirror - s_follower - s_ota - s_string_xhigh - s_core_xhigh - s_switch
 
 * Figures in pA/rtHz
 let in300_pa = sqrt(s_total)*1e12
-let in_core_pnp_pa = sqrt(s_core_pnp)*1e12
 let in_amp_pa = sqrt(s_amp)*1e12
 let in_mirror_pa = sqrt(s_mirror)*1e12
 let in_follower_pa = sqrt(s_follower)*1e12
@@ -168,7 +165,7 @@ let in_core_xhigh_pa = sqrt(s_core_xhigh)*1e12
 let in_switch_pa = sqrt(s_switch)*1e12
 let in_rest_pa = sqrt(s_rest)*1e12
 if const.alive > 0
-  print in300_pa in_core_pnp_pa in_amp_pa in_mirror_pa in_follower_pa in_ota_pa in_string_xhigh_pa
+  print in300_pa in_amp_pa in_mirror_pa in_follower_pa in_ota_pa in_string_xhigh_pa
   let switch_ron_ohm = const.ron_ohm
   print in_core_xhigh_pa in_switch_pa in_rest_pa switch_ron_ohm
 end

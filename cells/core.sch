@@ -416,16 +416,3 @@ C {sky130_fd_pr/res_xhigh_po.sym} 780 3600 0 0 {name=R1_4 W=5.73 L=7.6 model=res
 C {lab_pin.sym} 780 3570 0 0 {name=l295 sig_type=std_logic lab=r1_3}
 C {lab_pin.sym} 780 3630 0 0 {name=l296 sig_type=std_logic lab=E2}
 C {lab_pin.sym} 760 3600 0 0 {name=l297 sig_type=std_logic lab=VSS}
-T {Wire loads} -40 3710 0 0 0.4 0.4 {}
-C {capa.sym} 0 3800 0 0 {name=CW1 m=1 value=50f}
-C {lab_pin.sym} 0 3770 0 0 {name=l298 sig_type=std_logic lab=VBG}
-C {lab_pin.sym} 0 3830 0 0 {name=l299 sig_type=std_logic lab=VSS}
-C {capa.sym} 260 3800 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 260 3770 0 0 {name=l300 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 260 3830 0 0 {name=l301 sig_type=std_logic lab=VSS}
-C {capa.sym} 520 3800 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} 520 3770 0 0 {name=l302 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 520 3830 0 0 {name=l303 sig_type=std_logic lab=VSS}
-C {capa.sym} 780 3800 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 780 3770 0 0 {name=l304 sig_type=std_logic lab=E2}
-C {lab_pin.sym} 780 3830 0 0 {name=l305 sig_type=std_logic lab=VSS}
