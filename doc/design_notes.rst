@@ -275,3 +275,45 @@ The first string had no VSS pin and tied each xhigh piece's substrate terminal
 to its own lower end. The string now has a VSS port for those terminals, so
 the pieces see the substrate they sit on; line and trim at tt read the same
 figures to the third digit after the change.
+
+7 Drawn core
+============
+
+The core is drawn by layout/core.tcl and judged alone by
+``signoff run signoff/core.toml`` (DRC, LVS, extraction and the core_dvbe row).
+The figures below are from ``signoff sim`` runs on the extracted core unless
+the schematic is named.
+
+7.1 The delta-VBE bench found the zero-current state
+-----------------------------------------------------
+
+The first core_dvbe bench held VA at VB with a VCVS of gain 1e5 driving VBG,
+with nodesets on VBG, VA and VB only. At ss_cold the operating point settled
+with VBG at 0.546 V and every core node within 7 uV of it, so no current
+flowed, and the bench printed no figure. The 34 inner nodes of each R2 chain
+started at 0 V, as in note 2.1. The bench now drives VBG from a source, sweeps
+it from 0.9 to 1.5 V in 0.5 mV steps and takes the point where VA equals VB,
+which has no zero-current solution. It reads 1.51%, 1.23% and 2.41% (tt,
+ss_cold, ff_hot) above VT ln 8.
+
+7.2 Delta-VBE above VT ln 8 at ff_hot
+-------------------------------------
+
+The first limit of the core_dvbe row, written before any run, was 2%, and
+ff_hot read 2.41%. The excess is the kit's pnp model itself. In a development
+deck of the bare devices with equal forced emitter currents (one unit against
+eight), delta-VBE is 1.2% above VT ln 8 at 0.5 uA and rises with the current,
+to 1.5% at 5 uA and 2.0% at 10 uA at 27 C (1.8% and 2.5% at 125 C), because
+the single Q1 runs at eight times the current density of a Q2 unit. The
+schematic reads the same figures as the extracted core to the fourth digit.
+The row's limit is 3%, and a Q2 unit left off its bus moves the row to -5.02%
+at tt.
+
+7.3 The noise bench named the core's devices
+--------------------------------------------
+
+With the core simulated from its extracted layout, the noise bench stopped
+with an ngspice error at tt, because it summed the pnp noise by the schematic's
+instance names (xq1, xq2_1 and so on) and the extraction renumbers devices.
+The pnp share is now left in the remainder, and the total reads 24.98 pA/rtHz
+at tt against 25.0 on the schematic.

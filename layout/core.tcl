@@ -236,6 +236,9 @@ foreach key [array names track_columns] {
         lappend spine_ys($net) $y
     }
     rect metal2 [expr {$left - 0.3}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.25}]
+
+    # Chain nodes carry the schematic's names: LVS merges the series units,
+    # so only a label keeps ra1 and the rest for the benches' nodesets
     if {![string match {[A-Z]*} $net]} { put_label $net metal2 [expr {($left + [lindex $xs end])/2}] $y }
 }
 

@@ -87,6 +87,8 @@ below:
 |---|---|
 | `make` | types out the schematics, netlists them and wakes the whole circuit at tt, printing Io (`io_ua`) and the wake time (`t_settle_us`) |
 | `make test` | the measurement scripts' tests, the start-up injector test, and `signoff run signoff/hurvane.toml`, then prints the pending list |
+| `make layout` | draws the bandgap core with Magic (`build/layout/core.gds`) |
+| `make layout-png` | renders each drawn cell to `doc/CELL_layout.png` in the kit's KLayout colours |
 
 The project needs these tools on the PATH: `signoff`, xschem, ngspice, Magic,
 Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
@@ -133,17 +135,47 @@ The project is laid out as follows.
 | `spice/` | hand-written SPICE above the leaves: `bgamp`, `bgloop`, the top level `hurvane` |
 | `benches/` | ngspice testbenches, one for each bench of the sign-off configuration |
 | `benches/nodeset.inc` | woken-circuit nodesets, typed out by `scripts/mknodeset.tcl` |
+| `layout/core.tcl` | Magic script that draws the bandgap core |
+| `scripts/layout_png.py` | renders a GDS to a PNG with KLayout |
 | `scripts/settle.tcl` | wake time from the wake bench's waveform |
-| `signoff/` | the specification's locked limits, the sign-off configuration and the pending list |
+| `signoff/` | the specification's locked limits, the sign-off configurations (`hurvane.toml` for the IP, `core.toml` for the drawn core) and the pending list |
 | `tests/` | tests of the measurement scripts, the start-up injector test and the planted faults |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met while building, with causes and fixes |
 
 ## 7 Open items
 
-The model, the drawn core and amplifier pair, the layout fault and the
-datasheet are not built yet, and the trim's spare step is out of reach by
-analysis. Each is a row of `signoff/pending` with its reason. Of the stretch
+The model, the drawn amplifier pair and the datasheet are not built yet, and
+the trim's spare step is out of reach by analysis. Each is a row of `signoff/pending` with its reason. Of the stretch
 rows, the wake misses 3 us at ss_cold (5.00 us) and the .noise estimate of Io
 noise misses 10 pA/rtHz at every corner, mostly from the core's pnp flicker
 noise and the error amplifier.
+
+## 8 Drawn core
+
+The bandgap core is drawn by `layout/core.tcl` and is simulated from its
+extracted layout (capacitance only) in every run of `signoff/hurvane.toml`.
+The 25 pnp units form a 5x5 common centroid inside a tap ring, with Q1 at the
+centre, the eight Q2 units around it and 16 dummies on the outside. The 74
+resistor units lie in two rows of 37 between end dummies tied to VSS. R1 takes
+slots 12 and 24 of both rows, and R2a and R2b alternate in the other slots,
+so all three share the array's centre line. The chains are wired on metal2
+tracks above and below each row, with metal3 spines on the left for the nets
+that leave a channel.
+
+![Bandgap core layout](doc/core_layout.png)
+
+The figures below are from `signoff run signoff/core.toml` and from
+`signoff sim` of the delta-VBE bench on the extracted core.
+
+| Item | Result |
+|---|---|
+| size | 256.8 x 97.1 um (25,000 um2) |
+| DRC | no errors (KLayout deck and Magic's full rules) |
+| LVS | 99 devices and 4 ports match (the four end dummies are shorted and dropped) |
+| delta-VBE above VT ln 8, VA held at VB | 1.51% tt, 1.23% ss_cold, 2.41% ff_hot (row: within 3%) |
+| R2a/R1 ratio at that point | 8.749 at every corner (35/4 = 8.75) |
+
+A Q2 unit left off its emitter bus (`tests/faults/core_q2_off_bus.patch`) is
+the planted layout fault, and LVS fails on it.
+
