@@ -180,7 +180,14 @@ set row_y(0) [expr {$ring_y0 + 1.2 + [channel_depth 0,b] + $unit_half_h}]
 set row_y(1) [expr {$row_y(0) + 2*$unit_half_h + [channel_depth 0,t] + 1.0 + [channel_depth 1,b]}]
 set ring_y1 [expr {$row_y(1) + $unit_half_h + [channel_depth 1,t] + 1.2}]
 
-set spine_x0 0.0
+# The pnp array sits left of the spines, its ring from x = 0
+set pnp_pitch 8.0
+set pnp_size  6.7
+set gap [expr {$pnp_pitch - $pnp_size}]
+set pnp_ring_x0 0.0
+set pnp_x0 [expr {$pnp_ring_x0 + 1.0 + $gap/2}]
+set pnp_ring_x1 [expr {$pnp_x0 + 5*$pnp_pitch - $gap/2 + 1.0}]
+set spine_x0 [expr {$pnp_ring_x1 + 1.5}]
 set ring_x0 [expr {$spine_x0 + [llength $spines]*$spine_pitch + 1.0}]
 set column_x0 [expr {$ring_x0 + 1.5 + 2.865}]
 set ring_x1 [expr {$column_x0 + ($slots + 1)*$pitch_x + 2.865 + 1.5}]
@@ -251,14 +258,8 @@ tap_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
 # dummies on the outside. Collector and base rings are tied by li in every
 # cell, and the gaps carry a li and metal1 mesh to VSS.
 set pnp_cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
-set pnp_pitch 8.0
-set pnp_size  6.7
-set gap [expr {$pnp_pitch - $pnp_size}]
-set pnp_x0 [expr {$ring_x0 + 4.0}]
-set pnp_y0 [expr {$ring_y0 - 6.0 - 5*$pnp_pitch}]
-set pnp_ring_x0 [expr {$pnp_x0 - $gap/2 - 1.0}]
+set pnp_y0 [expr {($ring_y0 + $ring_y1)/2 - (5*$pnp_pitch - $gap)/2}]
 set pnp_ring_y0 [expr {$pnp_y0 - $gap/2 - 1.0}]
-set pnp_ring_x1 [expr {$pnp_x0 + 5*$pnp_pitch - $gap/2 + 1.0}]
 set pnp_ring_y1 [expr {$pnp_y0 + 5*$pnp_pitch - $gap/2 + 1.0}]
 
 for {set r 0} {$r < 5} {incr r} {
@@ -295,18 +296,18 @@ tap_ring $pnp_ring_x0 $pnp_ring_y0 $pnp_ring_x1 $pnp_ring_y1
 proc emitter_bus {net cells gap_row} {
     global pnp_x0 pnp_y0 pnp_pitch gap spine_x0 spine_pitch spines spine_ys
     set y [expr {$pnp_y0 + $gap_row*$pnp_pitch - $gap/2}]
-    set right 0
+    set left 1e9
     foreach c $cells {
         lassign $c r column
         set x [expr {$pnp_x0 + $column*$pnp_pitch + 3.35}]
         set ye [expr {$pnp_y0 + $r*$pnp_pitch + 3.35}]
         via1_at $x $ye
         rect metal2 [expr {$x - 0.5}] [expr {min($y, $ye) - 0.3}] [expr {$x + 0.5}] [expr {max($y, $ye) + 0.3}]
-        set right [expr {max($right, $x + 0.5)}]
+        set left [expr {min($left, $x - 0.5)}]
     }
-    set left [expr {$spine_x0 + ([lsearch $spines $net] + 0.5)*$spine_pitch}]
-    rect metal2 [expr {$left - 0.3}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-    via2_at $left $y
+    set right [expr {$spine_x0 + ([lsearch $spines $net] + 0.5)*$spine_pitch}]
+    rect metal2 $left [expr {$y - 0.3}] [expr {$right + 0.3}] [expr {$y + 0.3}]
+    via2_at $right $y
     lappend spine_ys($net) $y
 }
 emitter_bus E2 {{1 1} {1 2} {1 3}} 1
@@ -324,8 +325,8 @@ foreach net $spines {
 }
 
 # Both rings on one VSS
-set tie_x [expr {$pnp_x0 + 2.5*$pnp_pitch - $gap/2}]
-rect metal1 [expr {$tie_x - 1.0}] $pnp_ring_y1 [expr {$tie_x + 1.0}] $ring_y0
+set tie_y [expr {$pnp_y0 + 2.5*$pnp_pitch - $gap/2}]
+rect metal1 $pnp_ring_x1 [expr {$tie_y - 1.0}] $ring_x0 [expr {$tie_y + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Ports

@@ -155,13 +155,14 @@ noise and the error amplifier.
 
 The bandgap core is drawn by `layout/core.tcl` and is simulated from its
 extracted layout (capacitance only) in every run of `signoff/hurvane.toml`.
-The 25 pnp units form a 5x5 common centroid inside a tap ring, with Q1 at the
-centre, the eight Q2 units around it and 16 dummies on the outside. The 74
-resistor units lie in two rows of 37 between end dummies tied to VSS. R1 takes
-slots 12 and 24 of both rows, and R2a and R2b alternate in the other slots,
-so all three share the array's centre line. The chains are wired on metal2
-tracks above and below each row, with metal3 spines on the left for the nets
-that leave a channel.
+The 25 pnp units form a 5x5 common centroid inside a tap ring on the left,
+with Q1 at the centre, the eight Q2 units around it and 16 dummies on the
+outside. The 74 resistor units lie in two rows of 37 between end dummies tied
+to VSS, inside a second tap ring. R1 takes slots 12 and 24 of both rows, and
+R2a and R2b alternate in the other slots, so all three share the array's
+centre line. The chains are wired on metal2 tracks above and below each row,
+and the nets that leave a channel run on metal3 spines between the two
+arrays.
 
 ![Bandgap core layout](doc/core_layout.png)
 
@@ -170,11 +171,12 @@ The figures below are from `signoff run signoff/core.toml` and from
 
 | Item | Result |
 |---|---|
-| size | 256.8 x 97.1 um (25,000 um2) |
+| size | 300.9 x 49.4 um (14,959 um2 by signoff's area figure) |
 | DRC | no errors (KLayout deck and Magic's full rules) |
 | LVS | 99 devices and 4 ports match (the four end dummies are shorted and dropped) |
+| extracted wiring capacitance | 573.7 fF, capacitance only |
 | delta-VBE above VT ln 8, VA held at VB | 1.51% tt, 1.23% ss_cold, 2.41% ff_hot (row: within 3%) |
-| R2a/R1 ratio at that point | 8.749 at every corner (35/4 = 8.75) |
+| R2a/R1 voltage ratio at that point | 8.748 to 8.749 (35/4 = 8.75) |
 
 A Q2 unit left off its emitter bus (`tests/faults/core_q2_off_bus.patch`) is
 the planted layout fault, and LVS fails on it.
