@@ -329,3 +329,244 @@ C {lab_pin.sym} 1020 3000 0 0 {name=l204 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 1300 3000 0 0 {name=RGT1 W=4 L=183.70 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 2970 0 0 {name=l205 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 1300 3030 0 0 {name=l206 sig_type=std_logic lab=T0}
+T {Wire loads} -40 3110 0 0 0.4 0.4 {}
+C {capa.sym} 0 3200 0 0 {name=CP1 m=1 value=29.9f}
+C {lab_pin.sym} 0 3170 0 0 {name=l207 sig_type=std_logic lab=TOP}
+C {lab_pin.sym} 0 3230 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 3200 0 0 {name=CP2 m=1 value=59.8f}
+C {lab_pin.sym} 260 3170 0 0 {name=l209 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 260 3230 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 3200 0 0 {name=CP3 m=1 value=59.8f}
+C {lab_pin.sym} 520 3170 0 0 {name=l211 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 520 3230 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 3200 0 0 {name=CP4 m=1 value=59.8f}
+C {lab_pin.sym} 780 3170 0 0 {name=l213 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 780 3230 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 3200 0 0 {name=CP5 m=1 value=59.8f}
+C {lab_pin.sym} 1040 3170 0 0 {name=l215 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 1040 3230 0 0 {name=l216 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 3200 0 0 {name=CP6 m=1 value=59.8f}
+C {lab_pin.sym} 1300 3170 0 0 {name=l217 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 1300 3230 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 3400 0 0 {name=CP7 m=1 value=59.8f}
+C {lab_pin.sym} 0 3370 0 0 {name=l219 sig_type=std_logic lab=g6}
+C {lab_pin.sym} 0 3430 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 3400 0 0 {name=CP8 m=1 value=59.8f}
+C {lab_pin.sym} 260 3370 0 0 {name=l221 sig_type=std_logic lab=g7}
+C {lab_pin.sym} 260 3430 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 3400 0 0 {name=CP9 m=1 value=59.8f}
+C {lab_pin.sym} 520 3370 0 0 {name=l223 sig_type=std_logic lab=g8}
+C {lab_pin.sym} 520 3430 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 3400 0 0 {name=CP10 m=1 value=59.8f}
+C {lab_pin.sym} 780 3370 0 0 {name=l225 sig_type=std_logic lab=g9}
+C {lab_pin.sym} 780 3430 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 3400 0 0 {name=CP11 m=1 value=59.8f}
+C {lab_pin.sym} 1040 3370 0 0 {name=l227 sig_type=std_logic lab=g10}
+C {lab_pin.sym} 1040 3430 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 3400 0 0 {name=CP12 m=1 value=59.8f}
+C {lab_pin.sym} 1300 3370 0 0 {name=l229 sig_type=std_logic lab=g11}
+C {lab_pin.sym} 1300 3430 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 3600 0 0 {name=CP13 m=1 value=59.8f}
+C {lab_pin.sym} 0 3570 0 0 {name=l231 sig_type=std_logic lab=g12}
+C {lab_pin.sym} 0 3630 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 3600 0 0 {name=CP14 m=1 value=59.8f}
+C {lab_pin.sym} 260 3570 0 0 {name=l233 sig_type=std_logic lab=g13}
+C {lab_pin.sym} 260 3630 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 3600 0 0 {name=CP15 m=1 value=59.8f}
+C {lab_pin.sym} 520 3570 0 0 {name=l235 sig_type=std_logic lab=g14}
+C {lab_pin.sym} 520 3630 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 3600 0 0 {name=CP16 m=1 value=59.8f}
+C {lab_pin.sym} 780 3570 0 0 {name=l237 sig_type=std_logic lab=g15}
+C {lab_pin.sym} 780 3630 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 3600 0 0 {name=CP17 m=1 value=59.8f}
+C {lab_pin.sym} 1040 3570 0 0 {name=l239 sig_type=std_logic lab=g16}
+C {lab_pin.sym} 1040 3630 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 3600 0 0 {name=CP18 m=1 value=59.8f}
+C {lab_pin.sym} 1300 3570 0 0 {name=l241 sig_type=std_logic lab=g17}
+C {lab_pin.sym} 1300 3630 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 3800 0 0 {name=CP19 m=1 value=59.8f}
+C {lab_pin.sym} 0 3770 0 0 {name=l243 sig_type=std_logic lab=g18}
+C {lab_pin.sym} 0 3830 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 3800 0 0 {name=CP20 m=1 value=59.8f}
+C {lab_pin.sym} 260 3770 0 0 {name=l245 sig_type=std_logic lab=g19}
+C {lab_pin.sym} 260 3830 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 3800 0 0 {name=CP21 m=1 value=59.8f}
+C {lab_pin.sym} 520 3770 0 0 {name=l247 sig_type=std_logic lab=g20}
+C {lab_pin.sym} 520 3830 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 3800 0 0 {name=CP22 m=1 value=59.8f}
+C {lab_pin.sym} 780 3770 0 0 {name=l249 sig_type=std_logic lab=g21}
+C {lab_pin.sym} 780 3830 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 3800 0 0 {name=CP23 m=1 value=59.8f}
+C {lab_pin.sym} 1040 3770 0 0 {name=l251 sig_type=std_logic lab=g22}
+C {lab_pin.sym} 1040 3830 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 3800 0 0 {name=CP24 m=1 value=59.8f}
+C {lab_pin.sym} 1300 3770 0 0 {name=l253 sig_type=std_logic lab=g23}
+C {lab_pin.sym} 1300 3830 0 0 {name=l254 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 4000 0 0 {name=CP25 m=1 value=59.8f}
+C {lab_pin.sym} 0 3970 0 0 {name=l255 sig_type=std_logic lab=g24}
+C {lab_pin.sym} 0 4030 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 4000 0 0 {name=CP26 m=1 value=59.8f}
+C {lab_pin.sym} 260 3970 0 0 {name=l257 sig_type=std_logic lab=g25}
+C {lab_pin.sym} 260 4030 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 4000 0 0 {name=CP27 m=1 value=59.8f}
+C {lab_pin.sym} 520 3970 0 0 {name=l259 sig_type=std_logic lab=g26}
+C {lab_pin.sym} 520 4030 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 4000 0 0 {name=CP28 m=1 value=59.8f}
+C {lab_pin.sym} 780 3970 0 0 {name=l261 sig_type=std_logic lab=g27}
+C {lab_pin.sym} 780 4030 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 4000 0 0 {name=CP29 m=1 value=59.8f}
+C {lab_pin.sym} 1040 3970 0 0 {name=l263 sig_type=std_logic lab=g28}
+C {lab_pin.sym} 1040 4030 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 4000 0 0 {name=CP30 m=1 value=59.8f}
+C {lab_pin.sym} 1300 3970 0 0 {name=l265 sig_type=std_logic lab=g29}
+C {lab_pin.sym} 1300 4030 0 0 {name=l266 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 4200 0 0 {name=CP31 m=1 value=59.8f}
+C {lab_pin.sym} 0 4170 0 0 {name=l267 sig_type=std_logic lab=g30}
+C {lab_pin.sym} 0 4230 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 4200 0 0 {name=CP32 m=1 value=59.8f}
+C {lab_pin.sym} 260 4170 0 0 {name=l269 sig_type=std_logic lab=g31}
+C {lab_pin.sym} 260 4230 0 0 {name=l270 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 4200 0 0 {name=CP33 m=1 value=59.8f}
+C {lab_pin.sym} 520 4170 0 0 {name=l271 sig_type=std_logic lab=g32}
+C {lab_pin.sym} 520 4230 0 0 {name=l272 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 4200 0 0 {name=CP34 m=1 value=59.8f}
+C {lab_pin.sym} 780 4170 0 0 {name=l273 sig_type=std_logic lab=g33}
+C {lab_pin.sym} 780 4230 0 0 {name=l274 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 4200 0 0 {name=CP35 m=1 value=59.8f}
+C {lab_pin.sym} 1040 4170 0 0 {name=l275 sig_type=std_logic lab=g34}
+C {lab_pin.sym} 1040 4230 0 0 {name=l276 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 4200 0 0 {name=CP36 m=1 value=59.8f}
+C {lab_pin.sym} 1300 4170 0 0 {name=l277 sig_type=std_logic lab=g35}
+C {lab_pin.sym} 1300 4230 0 0 {name=l278 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 4400 0 0 {name=CP37 m=1 value=59.8f}
+C {lab_pin.sym} 0 4370 0 0 {name=l279 sig_type=std_logic lab=g36}
+C {lab_pin.sym} 0 4430 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 4400 0 0 {name=CP38 m=1 value=59.8f}
+C {lab_pin.sym} 260 4370 0 0 {name=l281 sig_type=std_logic lab=g37}
+C {lab_pin.sym} 260 4430 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 4400 0 0 {name=CP39 m=1 value=59.8f}
+C {lab_pin.sym} 520 4370 0 0 {name=l283 sig_type=std_logic lab=g38}
+C {lab_pin.sym} 520 4430 0 0 {name=l284 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 4400 0 0 {name=CP40 m=1 value=59.8f}
+C {lab_pin.sym} 780 4370 0 0 {name=l285 sig_type=std_logic lab=g39}
+C {lab_pin.sym} 780 4430 0 0 {name=l286 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 4400 0 0 {name=CP41 m=1 value=59.8f}
+C {lab_pin.sym} 1040 4370 0 0 {name=l287 sig_type=std_logic lab=g40}
+C {lab_pin.sym} 1040 4430 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 4400 0 0 {name=CP42 m=1 value=59.8f}
+C {lab_pin.sym} 1300 4370 0 0 {name=l289 sig_type=std_logic lab=g41}
+C {lab_pin.sym} 1300 4430 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 4600 0 0 {name=CP43 m=1 value=59.8f}
+C {lab_pin.sym} 0 4570 0 0 {name=l291 sig_type=std_logic lab=g42}
+C {lab_pin.sym} 0 4630 0 0 {name=l292 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 4600 0 0 {name=CP44 m=1 value=59.8f}
+C {lab_pin.sym} 260 4570 0 0 {name=l293 sig_type=std_logic lab=g43}
+C {lab_pin.sym} 260 4630 0 0 {name=l294 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 4600 0 0 {name=CP45 m=1 value=59.8f}
+C {lab_pin.sym} 520 4570 0 0 {name=l295 sig_type=std_logic lab=g44}
+C {lab_pin.sym} 520 4630 0 0 {name=l296 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 4600 0 0 {name=CP46 m=1 value=59.8f}
+C {lab_pin.sym} 780 4570 0 0 {name=l297 sig_type=std_logic lab=g45}
+C {lab_pin.sym} 780 4630 0 0 {name=l298 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 4600 0 0 {name=CP47 m=1 value=59.8f}
+C {lab_pin.sym} 1040 4570 0 0 {name=l299 sig_type=std_logic lab=g46}
+C {lab_pin.sym} 1040 4630 0 0 {name=l300 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 4600 0 0 {name=CP48 m=1 value=59.8f}
+C {lab_pin.sym} 1300 4570 0 0 {name=l301 sig_type=std_logic lab=g47}
+C {lab_pin.sym} 1300 4630 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 4800 0 0 {name=CP49 m=1 value=59.8f}
+C {lab_pin.sym} 0 4770 0 0 {name=l303 sig_type=std_logic lab=g48}
+C {lab_pin.sym} 0 4830 0 0 {name=l304 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 4800 0 0 {name=CP50 m=1 value=59.8f}
+C {lab_pin.sym} 260 4770 0 0 {name=l305 sig_type=std_logic lab=g49}
+C {lab_pin.sym} 260 4830 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 4800 0 0 {name=CP51 m=1 value=59.8f}
+C {lab_pin.sym} 520 4770 0 0 {name=l307 sig_type=std_logic lab=g50}
+C {lab_pin.sym} 520 4830 0 0 {name=l308 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 4800 0 0 {name=CP52 m=1 value=59.8f}
+C {lab_pin.sym} 780 4770 0 0 {name=l309 sig_type=std_logic lab=g51}
+C {lab_pin.sym} 780 4830 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 4800 0 0 {name=CP53 m=1 value=59.8f}
+C {lab_pin.sym} 1040 4770 0 0 {name=l311 sig_type=std_logic lab=g52}
+C {lab_pin.sym} 1040 4830 0 0 {name=l312 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 4800 0 0 {name=CP54 m=1 value=59.8f}
+C {lab_pin.sym} 1300 4770 0 0 {name=l313 sig_type=std_logic lab=g53}
+C {lab_pin.sym} 1300 4830 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 5000 0 0 {name=CP55 m=1 value=59.8f}
+C {lab_pin.sym} 0 4970 0 0 {name=l315 sig_type=std_logic lab=g54}
+C {lab_pin.sym} 0 5030 0 0 {name=l316 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 5000 0 0 {name=CP56 m=1 value=59.8f}
+C {lab_pin.sym} 260 4970 0 0 {name=l317 sig_type=std_logic lab=g55}
+C {lab_pin.sym} 260 5030 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 5000 0 0 {name=CP57 m=1 value=59.8f}
+C {lab_pin.sym} 520 4970 0 0 {name=l319 sig_type=std_logic lab=g56}
+C {lab_pin.sym} 520 5030 0 0 {name=l320 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 5000 0 0 {name=CP58 m=1 value=59.8f}
+C {lab_pin.sym} 780 4970 0 0 {name=l321 sig_type=std_logic lab=g57}
+C {lab_pin.sym} 780 5030 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 5000 0 0 {name=CP59 m=1 value=59.8f}
+C {lab_pin.sym} 1040 4970 0 0 {name=l323 sig_type=std_logic lab=g58}
+C {lab_pin.sym} 1040 5030 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 5000 0 0 {name=CP60 m=1 value=59.8f}
+C {lab_pin.sym} 1300 4970 0 0 {name=l325 sig_type=std_logic lab=g59}
+C {lab_pin.sym} 1300 5030 0 0 {name=l326 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 5200 0 0 {name=CP61 m=1 value=59.8f}
+C {lab_pin.sym} 0 5170 0 0 {name=l327 sig_type=std_logic lab=g60}
+C {lab_pin.sym} 0 5230 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 5200 0 0 {name=CP62 m=1 value=59.8f}
+C {lab_pin.sym} 260 5170 0 0 {name=l329 sig_type=std_logic lab=g61}
+C {lab_pin.sym} 260 5230 0 0 {name=l330 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 5200 0 0 {name=CP63 m=1 value=59.8f}
+C {lab_pin.sym} 520 5170 0 0 {name=l331 sig_type=std_logic lab=g62}
+C {lab_pin.sym} 520 5230 0 0 {name=l332 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 5200 0 0 {name=CP64 m=1 value=59.8f}
+C {lab_pin.sym} 780 5170 0 0 {name=l333 sig_type=std_logic lab=g63}
+C {lab_pin.sym} 780 5230 0 0 {name=l334 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 5200 0 0 {name=CP65 m=1 value=67.5f}
+C {lab_pin.sym} 1040 5170 0 0 {name=l335 sig_type=std_logic lab=T15}
+C {lab_pin.sym} 1040 5230 0 0 {name=l336 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 5200 0 0 {name=CP66 m=1 value=76.0f}
+C {lab_pin.sym} 1300 5170 0 0 {name=l337 sig_type=std_logic lab=T14}
+C {lab_pin.sym} 1300 5230 0 0 {name=l338 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 5400 0 0 {name=CP67 m=1 value=77.5f}
+C {lab_pin.sym} 0 5370 0 0 {name=l339 sig_type=std_logic lab=T13}
+C {lab_pin.sym} 0 5430 0 0 {name=l340 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 5400 0 0 {name=CP68 m=1 value=79.0f}
+C {lab_pin.sym} 260 5370 0 0 {name=l341 sig_type=std_logic lab=T12}
+C {lab_pin.sym} 260 5430 0 0 {name=l342 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 5400 0 0 {name=CP69 m=1 value=80.5f}
+C {lab_pin.sym} 520 5370 0 0 {name=l343 sig_type=std_logic lab=T11}
+C {lab_pin.sym} 520 5430 0 0 {name=l344 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 5400 0 0 {name=CP70 m=1 value=82.1f}
+C {lab_pin.sym} 780 5370 0 0 {name=l345 sig_type=std_logic lab=T10}
+C {lab_pin.sym} 780 5430 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 5400 0 0 {name=CP71 m=1 value=83.7f}
+C {lab_pin.sym} 1040 5370 0 0 {name=l347 sig_type=std_logic lab=T9}
+C {lab_pin.sym} 1040 5430 0 0 {name=l348 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 5400 0 0 {name=CP72 m=1 value=85.4f}
+C {lab_pin.sym} 1300 5370 0 0 {name=l349 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 1300 5430 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 5600 0 0 {name=CP73 m=1 value=87.0f}
+C {lab_pin.sym} 0 5570 0 0 {name=l351 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 0 5630 0 0 {name=l352 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 5600 0 0 {name=CP74 m=1 value=88.7f}
+C {lab_pin.sym} 260 5570 0 0 {name=l353 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 260 5630 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 5600 0 0 {name=CP75 m=1 value=90.5f}
+C {lab_pin.sym} 520 5570 0 0 {name=l355 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 520 5630 0 0 {name=l356 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 5600 0 0 {name=CP76 m=1 value=92.3f}
+C {lab_pin.sym} 780 5570 0 0 {name=l357 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 780 5630 0 0 {name=l358 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 5600 0 0 {name=CP77 m=1 value=94.1f}
+C {lab_pin.sym} 1040 5570 0 0 {name=l359 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1040 5630 0 0 {name=l360 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 5600 0 0 {name=CP78 m=1 value=95.9f}
+C {lab_pin.sym} 1300 5570 0 0 {name=l361 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1300 5630 0 0 {name=l362 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 5800 0 0 {name=CP79 m=1 value=97.8f}
+C {lab_pin.sym} 0 5770 0 0 {name=l363 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 0 5830 0 0 {name=l364 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 5800 0 0 {name=CP80 m=1 value=49.4f}
+C {lab_pin.sym} 260 5770 0 0 {name=l365 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 260 5830 0 0 {name=l366 sig_type=std_logic lab=VSS}
