@@ -8,8 +8,9 @@ SIGNOFF   := signoff
 CONFIG    := signoff/hurvane.toml
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout schematics wake test unit test-startup signoff clean
+.PHONY: all netlists layout pictures schematics wake test unit test-startup signoff clean
 
 all: wake
 
@@ -41,6 +42,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 	    < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "layout of $* was not written (build/layout/$*.log)"; exit 1; }
+
+# Pictures of the drawn cells for doc/, with the kit's KLayout colours
+pictures: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $*
 
 # Main job: the whole circuit woken at the typical corner
 wake: netlists layout

@@ -1,6 +1,6 @@
 hurvane line regulation of Io and mirror drain margins
 * ------------------------------------------------------------------------------
-* line.sp: Io over supply, mirror saturation margins
+* line.sp: Io over supply, current-source saturation margins
 * ------------------------------------------------------------------------------
 .include ../spice/hurvane.spice
 
@@ -70,6 +70,14 @@ foreach level 2.7 3.3 3.6
       let margin = vds - vdsat
       echo "vdsat_margin_{$device}_{$tag}_v = $&margin"
     end
+    let vds = abs(@m.xdut.xloop.xbias.xmpo.msky130_fd_pr__pfet_g5v0d10v5[vds])
+    let vdsat = abs(@m.xdut.xloop.xbias.xmpo.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = vds - vdsat
+    echo "vdsat_margin_mpo_{$tag}_v = $&margin"
+    let vds = abs(@m.xdut.xota.xmpb.msky130_fd_pr__pfet_g5v0d10v5[vds])
+    let vdsat = abs(@m.xdut.xota.xmpb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = vds - vdsat
+    echo "vdsat_margin_ota_mpb_{$tag}_v = $&margin"
   else
     alterparam en_start = 0
     reset
@@ -87,6 +95,14 @@ foreach level 2.7 3.3 3.6
       let margin = vds - vdsat
       echo "vdsat_margin_{$device}_{$tag}_v = $&margin"
     end
+    let vds = abs(@m.xdut.xloop.xbias.xmpo.msky130_fd_pr__pfet_g5v0d10v5[vds])
+    let vdsat = abs(@m.xdut.xloop.xbias.xmpo.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = vds - vdsat
+    echo "vdsat_margin_mpo_{$tag}_v = $&margin"
+    let vds = abs(@m.xdut.xota.xmpb.msky130_fd_pr__pfet_g5v0d10v5[vds])
+    let vdsat = abs(@m.xdut.xota.xmpb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let margin = vds - vdsat
+    echo "vdsat_margin_ota_mpb_{$tag}_v = $&margin"
   end
   let io_ua = const.io_supply[const.index]*1e6
   echo "io_{$tag}_ua = $&io_ua"
