@@ -275,3 +275,74 @@ The first string had no VSS pin and tied each xhigh piece's substrate terminal
 to its own lower end. The string now has a VSS port for those terminals, so
 the pieces see the substrate they sit on; line and trim at tt read the same
 figures to the third digit after the change.
+
+7 Drawn input pair
+==================
+
+The error amplifier's input pair is drawn by ``layout/amp_pair.tcl`` as one
+row of ten 20/15 um fingers from the kit's Magic generator: a dummy at each
+end and the two halves placed A B B A A B B A, so both halves have their
+centroid at the middle of the row. Sources sit on the left strip and drains
+on the right strip of every finger, so both halves see the same orientation.
+Five metal2 rails (G1, D1, S, D2, G2) run over the fingers, the dummies are
+tied to the n-well through its tap ring, and the cell measures 165.6 by
+23.0 um (3,815 um2). Its configuration ``signoff/amp_pair.toml`` passes
+DRC and LVS, and the extracted pair's offset sigma over 30 samples is
+0.513, 0.511 and 0.516 mV at tt, ss_cold and ff_hot against the pair's
+0.69 mV share of the offset budget (``signoff run signoff/amp_pair.toml``).
+The picture ``doc/amp_pair.png`` is made by ``make pictures``.
+
+7.1 Via and tap rules in the first drawing
+-------------------------------------------
+
+The first script left 176 errors in Magic's DRC. A via1 drawn exactly on a
+metal1 strip or a gate stub lacks the 0.085 um end enclosure (Magic's via
+area already holds 0.055 um), so every via now has metal1 0.03 um beyond
+it on each side. The tap ring's contacts met at the corners in L shapes with
+too little diffusion and local interconnect around them, so the side
+contacts now stop 0.12 um short of the ring's ends, the top and bottom
+contacts stop short of the sides, and local interconnect and metal1 cover
+the whole ring.
+
+7.2 N-well capacitance on S
+---------------------------
+
+With the gate rails above and below the fingers the n-well was 171 by
+30 um and the extraction gave 641 fF from NW to substrate, above the 0.3 to
+0.5 pF estimate. The gate rails now run over the fingers beside the drain
+and source rails, and the ring sits 0.4 um from the diffusion, which brings
+the well to 3,815 um2 and 474 fF. The kit's ps2nw junction figures
+(0.092 fF/um2 and 0.58 fF/um at zero bias) give about 320 fF for this well
+at 1.8 V of reverse bias, so Magic's 120 aF/um2 with no bias dependence
+errs on the high side. The extracted pair carries this capacitance on NW,
+which bgamp ties to S, so the amplifier's estimated load on S keeps only
+the wire between the pair and the tail.
+
+8 Estimated loads
+=================
+
+8.1 Generic poly of the string
+------------------------------
+
+The kit's res_generic_po model has no capacitance to substrate. The string
+cell now adds it as estimated loads, half of each generic piece at either
+end, with 106.13 aF/um2 of area and 55.27 aF/um of fringe (the poly over
+field figures of the kit's Magic extraction rules). The 38,035 um2 of
+generic poly and 19,650 um of edge give 5.12 pF in all, 59.8 fF on each
+inner node of the top segment and 49 to 98 fF on the taps.
+
+8.2 MNF's isolated p-well
+-------------------------
+
+MNF (40/1 um) in its isolated p-well was estimated at about 320 um2 of well
+and 100 um of edge. With the kit's pw2dn figures (0.39 fF/um2 and
+0.37 fF/um at zero bias) derated for 1.5 to 2.4 V of reverse bias, that is
+130 fF on TOP.
+
+8.3 V-I loop phase margin with the string's capacitance
+--------------------------------------------------------
+
+With both loads the V-I loop's phase margin fell from 61.8, 67.5 and
+56.7 deg to 55.6, 62.7 and 48.9 deg (stab_vi at tt, ss_cold and ff_hot, on
+the schematic). The string's poly accounts for most of it: TOP's 130 fF
+alone gave 60.6 deg at tt and 54.6 deg at ff_hot.

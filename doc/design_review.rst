@@ -137,3 +137,36 @@ at tt and ss_cold, and the loop restarts by itself: Io is back within 2% in
 3.2, 3.7 and 1.8 us after the supply returns. After the 1 us enable pulse the
 latch re-arms and the wake repeats, with Io within 2% in 1.77, 4.22 and
 2.39 us.
+
+4 Repairs after the first cut: OTA tail and estimated loads
+============================================================
+
+The table gives two of the repairs that followed the review of the first
+cut. Figures are from ``signoff sim signoff/hurvane.toml BENCH`` at tt,
+ss_cold and ff_hot, in that order, with the input pair extracted from its
+layout and every other cell a schematic. The crossing is ff, 2.7 V, 125 C
+(``--corner ff_hot --at vdd=2.7``). The change to the OTA was built without
+a separate review of it, because none had reported when it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 14 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - C5
+     - MPO in bias, the OTA's tail, is 50 mV in saturation at ss_cold and -38 mV at the crossing, because the OTA pair's n-well at VDD holds its common source high. The V-I loop gain at 10 Hz fell from 227 to 143.
+     - serious
+     - The pair's n-well is tied to its common source IB, with 100 fF estimated for the well on IB. The pair is 48/4 um, a little wider, to leave MPO 100 mV at the crossing. The OTA's output capacitor is 14 by 14 um (0.4 pF) for the phase margin that the string's capacitance took.
+     - line at every corner (2.7, 3.3 and 3.6 V each), printing MPO's margin beside the mirror's; stab_vi and wake at every corner and at the crossing
+     - MPO's Vds - Vdsat at 2.7 V is 0.154, 0.136 and 0.111 V (0.111 V at the crossing), and at least 0.71 V at 3.3 and 3.6 V. Line 0.040, 0.035 and 0.037%. vi_pm 55.6, 62.0 and 49.4 deg (49.8 at the crossing). Wake 2.19 and 5.21 us at tt and ss_cold. The cost is MPB's drain margin, 0.122, 0.166 and 0.066 V, so the V-I loop gain at 10 Hz falls to 41.3, 45.3 and 31.6 dB (30.9 dB at the crossing) from 49.1, 48.0 and 47.1 dB.
+   * - C7
+     - No load for the amplifier pair's n-well on S, MNF's isolated p-well on TOP, or the string's generic poly, whose model has no capacitance.
+     - minor
+     - The pair is drawn, and its extraction carries 474 fF from NW (tied to S) to substrate. TOP carries 130 fF for MNF's well. The string carries 5.12 pF of poly capacitance, distributed half to each end of every generic piece.
+     - stab_vi and wake at every corner, with the loads
+     - With the loads on the schematic pair: vi_pm 55.6, 62.7 and 48.9 deg (61.8, 67.5 and 56.7 without them), wake 2.53, 4.93 and 2.67 us. With the extracted pair as well: wake 2.64, 5.36 and 2.88 us, and 3.40 us at the crossing, before the OTA change.
