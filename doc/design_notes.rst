@@ -346,3 +346,39 @@ With both loads the V-I loop's phase margin fell from 61.8, 67.5 and
 56.7 deg to 55.6, 62.7 and 48.9 deg (stab_vi at tt, ss_cold and ff_hot, on
 the schematic). The string's poly accounts for most of it: TOP's 130 fF
 alone gave 60.6 deg at tt and 54.6 deg at ff_hot.
+
+9 OTA tail saturation
+=====================
+
+9.1 The well move alone leaves MPO short at the crossing
+---------------------------------------------------------
+
+With the OTA pair's n-well moved from VDD to its common source IB and the
+pair left at 40/4 um, MPO's margin at 2.7 V rose from 0.050 to 0.128 V at
+ss_cold but only from -0.038 to 0.096 V at ff, 2.7 V, 125 C, because at
+2.7 V the well sits only about 0.5 V above IB and the body effect removed is
+small. The same drop in IB comes off MPB's drain margin, since OUT must
+still reach Vbg + Vgs(MNF), and MPB went from 0.202 to 0.072 V at ff_hot.
+Their sum is fixed by VDD, Vbg, Vgs(MNF) and the two Vdsat, so the pair's
+width only moves margin from one to the other. At 44, 48 and 50 um MPO
+read 0.104, 0.111 and 0.114 V at the crossing and MPB 0.069, 0.066 and
+0.065 V (line at ff_hot, development netlists). The pair is 48/4 um.
+Wider pairs (120 to 240 um) left MPB under 0.05 V and the V-I loop with
+under 26 deg of phase margin.
+
+The loss of MPB's margin lowers the V-I loop gain at 10 Hz at ff_hot from
+47.1 to 31.6 dB (stab_vi). Io at ff_hot moved from 18.33 to 18.30 uA and
+the trimmed error at ff_hot read 0.53% (trim, 44 um development pair)
+against 0.54% before, so the accuracy rows barely move. In a development
+copy, MNF widened from 40 to 80 um (with its p-well estimate doubled)
+raised MPB's margin by 52 mV and the loop gain at ff_hot to 38.6 dB. That
+change is not built here.
+
+9.2 Phase margin with the well at IB
+------------------------------------
+
+With the well at IB, the 100 fF well estimate and the string's poly, the
+0.3 pF output capacitor left the V-I loop 45.6 deg at ff_hot. A 14 by
+14 um MIM (about 0.4 pF, 0.43 pF on OUT with the wire) gives 49.4 deg at
+ff_hot and 49.8 deg at the crossing. A 16 um capacitor gave 54.9 deg but
+would put OUT above its 0.5 pF load budget.

@@ -163,7 +163,7 @@ a separate review of it, because none had reported when it was built.
      - serious
      - The pair's n-well is tied to its common source IB, with 100 fF estimated for the well on IB. The pair is 48/4 um, a little wider, to leave MPO 100 mV at the crossing. The OTA's output capacitor is 14 by 14 um (0.4 pF) for the phase margin that the string's capacitance took.
      - line at every corner (2.7, 3.3 and 3.6 V each), printing MPO's margin beside the mirror's; stab_vi and wake at every corner and at the crossing
-     - MPO's Vds - Vdsat at 2.7 V is 0.154, 0.136 and 0.111 V (0.111 V at the crossing), and at least 0.71 V at 3.3 and 3.6 V. Line 0.040, 0.035 and 0.037%. vi_pm 55.6, 62.0 and 49.4 deg (49.8 at the crossing). Wake 2.19 and 5.21 us at tt and ss_cold. The cost is MPB's drain margin, 0.122, 0.166 and 0.066 V, so the V-I loop gain at 10 Hz falls to 41.3, 45.3 and 31.6 dB (30.9 dB at the crossing) from 49.1, 48.0 and 47.1 dB.
+     - MPO's Vds - Vdsat at 2.7 V is 0.154, 0.136 and 0.111 V (0.111 V at the crossing), and at least 0.71 V at 3.3 and 3.6 V. Line 0.040, 0.035 and 0.037%. vi_pm 55.6, 62.0 and 49.4 deg (49.8 at the crossing). Wake 2.19, 5.21 and 2.87 us, and 3.39 us at the crossing. The cost is MPB's drain margin, 0.122, 0.166 and 0.066 V, so the V-I loop gain at 10 Hz falls to 41.3, 45.3 and 31.6 dB (30.9 dB at the crossing) from 49.1, 48.0 and 47.1 dB.
    * - C7
      - No load for the amplifier pair's n-well on S, MNF's isolated p-well on TOP, or the string's generic poly, whose model has no capacitance.
      - minor
