@@ -134,7 +134,9 @@ The project is laid out as follows.
 | `benches/` | ngspice testbenches, one for each bench of the sign-off configuration |
 | `benches/nodeset.inc` | woken-circuit nodesets, typed out by `scripts/mknodeset.tcl` |
 | `scripts/settle.tcl` | wake time from the wake bench's waveform |
-| `signoff/` | the specification's locked limits, the sign-off configuration and the pending list |
+| `layout/*.tcl` | Magic scripts that draw the drawn cells (the amplifier's input pair), run by `make layout` |
+| `scripts/layout_png.py` | picture of a drawn cell for `doc/`, run by `make pictures` |
+| `signoff/` | the specification's locked limits, the sign-off configurations (the whole IP, and each drawn cell alone) and the pending list |
 | `tests/` | tests of the measurement scripts, the start-up injector test and the planted faults |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met while building, with causes and fixes |
