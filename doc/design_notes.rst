@@ -368,8 +368,8 @@ under 26 deg of phase margin.
 
 The loss of MPB's margin lowers the V-I loop gain at 10 Hz at ff_hot from
 47.1 to 31.6 dB (stab_vi). Io at ff_hot moved from 18.33 to 18.30 uA and
-the trimmed error at ff_hot read 0.53% (trim, 44 um development pair)
-against 0.54% before, so the accuracy rows barely move. In a development
+the trimmed error read 0.53% at ff_hot and 1.00% at ss_cold (trim)
+against 0.54% and 1.14% before, so the accuracy rows barely move. In a development
 copy, MNF widened from 40 to 80 um (with its p-well estimate doubled)
 raised MPB's margin by 52 mV and the loop gain at ff_hot to 38.6 dB. That
 change is not built here.
