@@ -15,17 +15,17 @@ C {iopin.sym} -200 -110 0 0 {name=p_IB lab=IB}
 C {iopin.sym} -200 -80 0 0 {name=p_EN_I lab=EN_I}
 C {iopin.sym} -200 -50 0 0 {name=p_ENB_I lab=ENB_I}
 T {Input pair} -40 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPA W=48 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPA W=40 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=LOAD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=IB}
-T {192 um2, weak inversion at 1 uA} -40 45 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 0 0 0 {name=MPB W=48 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {160 um2, weak inversion at 1 uA} -40 45 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 0 0 0 {name=MPB W=40 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 30 0 1 {name=l5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=INM}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {INM side feeds OUT, so INM up pulls OUT down} 220 45 0 0 0.18 0.18 {}
 T {Mirror load} -40 110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MNA W=2 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -40,10 +40,10 @@ C {lab_pin.sym} 240 200 0 0 {name=l14 sig_type=std_logic lab=LOAD}
 C {lab_pin.sym} 280 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {Compensation} -40 310 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 430 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {0.4 pF for phase margin with the string's poly; OUT load stays under 0.5 pF} -40 445 0 0 0.18 0.18 {}
+T {0.3 pF for phase margin; OUT load stays under 0.5 pF} -40 445 0 0 0.18 0.18 {}
 T {Power-down} -40 510 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MNC W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l19 sig_type=std_logic lab=OUT}
@@ -64,6 +64,3 @@ C {lab_pin.sym} 520 830 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {capa.sym} 780 800 0 0 {name=CW4 m=1 value=10f}
 C {lab_pin.sym} 780 770 0 0 {name=l29 sig_type=std_logic lab=LOAD}
 C {lab_pin.sym} 780 830 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {capa.sym} 1040 800 0 0 {name=CW5 m=1 value=100f}
-C {lab_pin.sym} 1040 770 0 0 {name=l31 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1040 830 0 0 {name=l32 sig_type=std_logic lab=VSS}

@@ -99,4 +99,4 @@ C {lab_pin.sym} 780 770 0 0 {name=l55 sig_type=std_logic lab=IOUT}
 C {lab_pin.sym} 780 830 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {capa.sym} 1040 800 0 0 {name=CW5 m=1 value=130f}
 C {lab_pin.sym} 1040 770 0 0 {name=l57 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 1040 830 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 830 0 0 {name=l58 sig_type=std_logic lab=VDD}

@@ -337,7 +337,8 @@ inner node of the top segment and 49 to 98 fF on the taps.
 MNF (40/1 um) in its isolated p-well was estimated at about 320 um2 of well
 and 100 um of edge. With the kit's pw2dn figures (0.39 fF/um2 and
 0.37 fF/um at zero bias) derated for 1.5 to 2.4 V of reverse bias, that is
-130 fF on TOP.
+130 fF from TOP. It was first tied to VSS, which hides the supply ripple
+that a deep n-well at VDD couples into TOP, so it now goes to VDD.
 
 8.3 V-I loop phase margin with the string's capacitance
 --------------------------------------------------------
@@ -362,7 +363,8 @@ still reach Vbg + Vgs(MNF), and MPB went from 0.202 to 0.072 V at ff_hot.
 Their sum is fixed by VDD, Vbg, Vgs(MNF) and the two Vdsat, so the pair's
 width only moves margin from one to the other. At 44, 48 and 50 um MPO
 read 0.104, 0.111 and 0.114 V at the crossing and MPB 0.069, 0.066 and
-0.065 V (line at ff_hot, development netlists). The pair is 48/4 um.
+0.065 V (line at ff_hot, development netlists). The pair was built at
+48/4 um.
 Wider pairs (120 to 240 um) left MPB under 0.05 V and the V-I loop with
 under 26 deg of phase margin.
 
@@ -371,14 +373,32 @@ The loss of MPB's margin lowers the V-I loop gain at 10 Hz at ff_hot from
 the trimmed error read 0.53% at ff_hot and 1.00% at ss_cold (trim)
 against 0.54% and 1.14% before, so the accuracy rows barely move. In a development
 copy, MNF widened from 40 to 80 um (with its p-well estimate doubled)
-raised MPB's margin by 52 mV and the loop gain at ff_hot to 38.6 dB. That
-change is not built here.
+raised MPB's margin by 52 mV and the loop gain at ff_hot to 38.6 dB.
 
 9.2 Phase margin with the well at IB
 ------------------------------------
 
 With the well at IB, the 100 fF well estimate and the string's poly, the
 0.3 pF output capacitor left the V-I loop 45.6 deg at ff_hot. A 14 by
-14 um MIM (about 0.4 pF, 0.43 pF on OUT with the wire) gives 49.4 deg at
+14 um MIM (about 0.4 pF, 0.43 pF on OUT with the wire) gave 49.4 deg at
 ff_hot and 49.8 deg at the crossing. A 16 um capacitor gave 54.9 deg but
 would put OUT above its 0.5 pF load budget.
+
+9.3 The well at IB fails at the other process corners
+-----------------------------------------------------
+
+The review of the change found that the output-side device leaves
+saturation at fs and that MPO's 100 mV is not met at sf and ss when hot.
+Line at 2.7 V and 125 C from a development configuration with those corners
+confirmed it: with the well at IB, MPB read -0.069 V at fs (resistors low)
+and MPO -0.023 V at sf and 0.013 V at ss (resistors low), and the trimmed
+error at fs with resistors low rose from 0.52% to 1.90% (trim). With the
+well at VDD the same corners gave MPO -0.142 V (sf) and -0.115 V (ss). The
+stack VDD - OUT - Vdsat(MPB) - Vdsat(MPO) is too short for any well
+connection while MPO is a 4/4 um unit with about 0.5 V of Vdsat at 125 C.
+With every bias unit on vg at 32/4 um and the well at VDD (development
+copy of the bias cell), MPO kept at least 0.127 V and MPB 0.062 V over
+tt, ss_cold, ff_hot and fs, sf and ss at 125 C with resistors low, and line
+read 0.040, 0.051 and 0.191% at tt, ss_cold and ff_hot. The OTA is back at
+its first-cut form, and the wider unit, which also adds gate area on vg for
+the start-up to charge, is left to the bias cell.

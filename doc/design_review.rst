@@ -145,8 +145,8 @@ The table gives two of the repairs that followed the review of the first
 cut. Figures are from ``signoff sim signoff/hurvane.toml BENCH`` at tt,
 ss_cold and ff_hot, in that order, with the input pair extracted from its
 layout and every other cell a schematic. The crossing is ff, 2.7 V, 125 C
-(``--corner ff_hot --at vdd=2.7``). The change to the OTA was built without
-a separate review of it, because none had reported when it was built.
+(``--corner ff_hot --at vdd=2.7``). The other process corners at 125 C
+were run from a development configuration with extra corners.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +161,12 @@ a separate review of it, because none had reported when it was built.
    * - C5
      - MPO in bias, the OTA's tail, is 50 mV in saturation at ss_cold and -38 mV at the crossing, because the OTA pair's n-well at VDD holds its common source high. The V-I loop gain at 10 Hz fell from 227 to 143.
      - serious
-     - The pair's n-well is tied to its common source IB, with 100 fF estimated for the well on IB. The pair is 48/4 um, a little wider, to leave MPO 100 mV at the crossing. The OTA's output capacitor is 14 by 14 um (0.4 pF) for the phase margin that the string's capacitance took.
-     - line at every corner (2.7, 3.3 and 3.6 V each), printing MPO's margin beside the mirror's; stab_vi and wake at every corner and at the crossing
-     - MPO's Vds - Vdsat at 2.7 V is 0.154, 0.136 and 0.111 V (0.111 V at the crossing), and at least 0.71 V at 3.3 and 3.6 V. Line 0.040, 0.035 and 0.037%. vi_pm 55.6, 62.0 and 49.4 deg (49.8 at the crossing). Wake 2.19, 5.21 and 2.87 us, and 3.39 us at the crossing. The cost is MPB's drain margin, 0.122, 0.166 and 0.066 V, so the V-I loop gain at 10 Hz falls to 41.3, 45.3 and 31.6 dB (30.9 dB at the crossing) from 49.1, 48.0 and 47.1 dB.
+     - Not fixed. The pair's n-well at its source (48/4 um pair, 0.4 pF output capacitor) met 100 mV at the three corners and the crossing, but its review found, and simulation confirmed, that MPB then leaves saturation at fs, 125 C (-69 mV) and MPO still fails at sf and ss, 125 C with resistors low (-23 and +13 mV). The OTA is back at its first-cut form. The fix that the review asks is a wider bias unit on vg (MP0, MPO and every copy 32/4 um instead of 4/4 um) with the n-well at VDD.
+     - line at every corner (2.7, 3.3 and 3.6 V each), printing MPO's and MPB's margins beside the mirror's
+     - MPO's Vds - Vdsat at 2.7 V is 0.039, 0.050 and -0.038 V (the last is the crossing). With the 32/4 um bias unit in a development copy, MPO keeps at least 0.127 V and MPB 0.062 V at tt, ss_cold, ff_hot (2.7 V) and at fs, sf and ss at 125 C with resistors low, and line reads 0.040, 0.051 and 0.191%. Listed as open.
    * - C7
      - No load for the amplifier pair's n-well on S, MNF's isolated p-well on TOP, or the string's generic poly, whose model has no capacitance.
      - minor
-     - The pair is drawn, and its extraction carries 474 fF from NW (tied to S) to substrate. TOP carries 130 fF for MNF's well. The string carries 5.12 pF of poly capacitance, distributed half to each end of every generic piece.
+     - The pair is drawn, and its extraction carries 474 fF from NW (tied to S) to substrate. TOP carries 130 fF for MNF's well. The string carries 5.12 pF of poly capacitance, distributed half to each end of every generic piece. MNF's estimate goes from TOP to VDD, where its deep n-well sits.
      - stab_vi and wake at every corner, with the loads
-     - With the loads on the schematic pair: vi_pm 55.6, 62.7 and 48.9 deg (61.8, 67.5 and 56.7 without them), wake 2.53, 4.93 and 2.67 us. With the extracted pair as well: wake 2.64, 5.36 and 2.88 us, and 3.40 us at the crossing, before the OTA change.
+     - With the loads on the schematic pair: vi_pm 55.6, 62.7 and 48.9 deg (61.8, 67.5 and 56.7 without them), wake 2.53, 4.93 and 2.67 us. With the extracted pair as well: vi_pm 55.7, 62.7 and 49.1 deg (50.7 at the crossing), wake 2.64, 5.36 and 2.88 us, and 3.40 us at the crossing. The estimates are ideal capacitors, so they do not follow the capacitor corners.
