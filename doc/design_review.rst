@@ -169,4 +169,4 @@ were run from a development configuration with extra corners.
      - minor
      - The pair is drawn, and its extraction carries 474 fF from NW (tied to S) to substrate. TOP carries 130 fF for MNF's well. The string carries 5.12 pF of poly capacitance, distributed half to each end of every generic piece. MNF's estimate goes from TOP to VDD, where its deep n-well sits.
      - stab_vi and wake at every corner, with the loads
-     - With the loads on the schematic pair: vi_pm 55.6, 62.7 and 48.9 deg (61.8, 67.5 and 56.7 without them), wake 2.53, 4.93 and 2.67 us. With the extracted pair as well: vi_pm 55.7, 62.7 and 49.1 deg (50.7 at the crossing), wake 2.64, 5.36 and 2.88 us, and 3.40 us at the crossing. The estimates are ideal capacitors, so they do not follow the capacitor corners.
+     - With the loads on the schematic pair: vi_pm 55.6, 62.7 and 48.9 deg (61.8, 67.5 and 56.7 without them), wake 2.53, 4.93 and 2.67 us. With the extracted pair as well: vi_pm 55.7, 62.7 and 49.1 deg (50.7 at the crossing), wake 2.16, 5.38 and 2.88 us with MNF's estimate on VDD (2.64, 5.36 and 2.88 us, and 3.40 us at the crossing, with it on VSS). The estimates are ideal capacitors, so they do not follow the capacitor corners.
