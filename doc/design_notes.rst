@@ -277,7 +277,8 @@ the pieces see the substrate they sit on; line and trim at tt read the same
 figures to the third digit after the change.
 
 7 Drawn core
-============
+=====
+
 
 The core is drawn by layout/core.tcl and judged alone by
 ``signoff run signoff/core.toml`` (DRC, LVS, extraction and the core_dvbe row).
@@ -285,7 +286,7 @@ The figures below are from ``signoff sim`` runs on the extracted core unless
 the schematic is named.
 
 7.1 The delta-VBE bench found the zero-current state
------------------------------------------------------
+----------------------------------------------------
 
 The first core_dvbe bench held VA at VB with a VCVS of gain 1e5 driving VBG,
 with nodesets on VBG, VA and VB only. At ss_cold the operating point settled
@@ -317,3 +318,130 @@ with an ngspice error at tt, because it summed the pnp noise by the schematic's
 instance names (xq1, xq2_1 and so on) and the extraction renumbers devices.
 The pnp share is now left in the remainder, and the total reads 24.98 pA/rtHz
 at tt against 25.0 on the schematic.
+====================================
+8 Drawn input pair
+==================
+
+The error amplifier's input pair is drawn by ``layout/amp_pair.tcl`` as one
+row of ten 20/15 um fingers from the kit's Magic generator: a dummy at each
+end and the two halves placed A B B A A B B A, so both halves have their
+centroid at the middle of the row. Sources sit on the left strip and drains
+on the right strip of every finger, so both halves see the same orientation.
+Five metal2 rails (G1, D1, S, D2, G2) run over the fingers, the dummies are
+tied to the n-well through its tap ring, and the cell measures 165.6 by
+23.0 um (3,815 um2). Its configuration ``signoff/amp_pair.toml`` passes
+DRC and LVS, and the extracted pair's offset sigma over 30 samples is
+0.513, 0.511 and 0.516 mV at tt, ss_cold and ff_hot against the pair's
+0.69 mV share of the offset budget (``signoff run signoff/amp_pair.toml``).
+The picture ``doc/amp_pair_layout.png`` is made by ``make layout-png``.
+
+8.1 Via and tap rules in the first drawing
+------------------------------------------
+
+The first script left 176 errors in Magic's DRC. A via1 drawn exactly on a
+metal1 strip or a gate stub lacks the 0.085 um end enclosure (Magic's via
+area already holds 0.055 um), so every via now has metal1 0.03 um beyond
+it on each side. The tap ring's contacts met at the corners in L shapes with
+too little diffusion and local interconnect around them, so the side
+contacts now stop 0.12 um short of the ring's ends, the top and bottom
+contacts stop short of the sides, and local interconnect and metal1 cover
+the whole ring.
+
+8.2 N-well capacitance on S
+---------------------------
+
+With the gate rails above and below the fingers the n-well was 171 by
+30 um and the extraction gave 641 fF from NW to substrate, above the 0.3 to
+0.5 pF estimate. The gate rails now run over the fingers beside the drain
+and source rails, and the ring sits 0.4 um from the diffusion, which brings
+the well to 3,815 um2 and 474 fF. The kit's ps2nw junction figures
+(0.092 fF/um2 and 0.58 fF/um at zero bias) give about 320 fF for this well
+at 1.8 V of reverse bias, so Magic's 120 aF/um2 with no bias dependence
+errs on the high side. The extracted pair carries this capacitance on NW,
+which bgamp ties to S, so the amplifier's estimated load on S keeps only
+the wire between the pair and the tail.
+
+9 Estimated loads
+=================
+
+9.1 Generic poly of the string
+------------------------------
+
+The kit's res_generic_po model has no capacitance to substrate. The string
+cell now adds it as estimated loads, half of each generic piece at either
+end, with 106.13 aF/um2 of area and 55.27 aF/um of fringe (the poly over
+field figures of the kit's Magic extraction rules). The 38,035 um2 of
+generic poly and 19,650 um of edge give 5.12 pF in all, 59.8 fF on each
+inner node of the top segment and 49 to 98 fF on the taps.
+
+9.2 MNF's isolated p-well
+-------------------------
+
+MNF (40/1 um) in its isolated p-well was estimated at about 320 um2 of well
+and 100 um of edge. With the kit's pw2dn figures (0.39 fF/um2 and
+0.37 fF/um at zero bias) derated for 1.5 to 2.4 V of reverse bias, that is
+130 fF from TOP. It was first tied to VSS, which hides the supply ripple
+that a deep n-well at VDD couples into TOP, so it now goes to VDD.
+
+9.3 V-I loop phase margin with the string's capacitance
+-------------------------------------------------------
+
+With both loads the V-I loop's phase margin fell from 61.8, 67.5 and
+56.7 deg to 55.6, 62.7 and 48.9 deg (stab_vi at tt, ss_cold and ff_hot, on
+the schematic). The string's poly accounts for most of it: TOP's 130 fF
+alone gave 60.6 deg at tt and 54.6 deg at ff_hot.
+
+10 OTA tail saturation
+======================
+
+10.1 The well move alone leaves MPO short at the crossing
+---------------------------------------------------------
+
+With the OTA pair's n-well moved from VDD to its common source IB and the
+pair left at 40/4 um, MPO's margin at 2.7 V rose from 0.050 to 0.128 V at
+ss_cold but only from -0.038 to 0.096 V at ff, 2.7 V, 125 C, because at
+2.7 V the well sits only about 0.5 V above IB and the body effect removed is
+small. The same drop in IB comes off MPB's drain margin, since OUT must
+still reach Vbg + Vgs(MNF), and MPB went from 0.202 to 0.072 V at ff_hot.
+Their sum is fixed by VDD, Vbg, Vgs(MNF) and the two Vdsat, so the pair's
+width only moves margin from one to the other. At 44, 48 and 50 um MPO
+read 0.104, 0.111 and 0.114 V at the crossing and MPB 0.069, 0.066 and
+0.065 V (line at ff_hot, development netlists). The pair was built at
+48/4 um.
+Wider pairs (120 to 240 um) left MPB under 0.05 V and the V-I loop with
+under 26 deg of phase margin.
+
+The loss of MPB's margin lowers the V-I loop gain at 10 Hz at ff_hot from
+47.1 to 31.6 dB (stab_vi). Io at ff_hot moved from 18.33 to 18.30 uA and
+the trimmed error read 0.53% at ff_hot and 1.00% at ss_cold (trim)
+against 0.54% and 1.14% before, so the accuracy rows barely move. In a development
+copy, MNF widened from 40 to 80 um (with its p-well estimate doubled)
+raised MPB's margin by 52 mV and the loop gain at ff_hot to 38.6 dB.
+
+10.2 Phase margin with the well at IB
+-------------------------------------
+
+With the well at IB, the 100 fF well estimate and the string's poly, the
+0.3 pF output capacitor left the V-I loop 45.6 deg at ff_hot. A 14 by
+14 um MIM (about 0.4 pF, 0.43 pF on OUT with the wire) gave 49.4 deg at
+ff_hot and 49.8 deg at the crossing. A 16 um capacitor gave 54.9 deg but
+would put OUT above its 0.5 pF load budget.
+
+10.3 The well at IB fails at the other process corners
+------------------------------------------------------
+
+The review of the change found that the output-side device leaves
+saturation at fs and that MPO's 100 mV is not met at sf and ss when hot.
+Line at 2.7 V and 125 C from a development configuration with those corners
+confirmed it: with the well at IB, MPB read -0.069 V at fs (resistors low)
+and MPO -0.023 V at sf and 0.013 V at ss (resistors low), and the trimmed
+error at fs with resistors low rose from 0.52% to 1.90% (trim). With the
+well at VDD the same corners gave MPO -0.142 V (sf) and -0.115 V (ss). The
+stack VDD - OUT - Vdsat(MPB) - Vdsat(MPO) is too short for any well
+connection while MPO is a 4/4 um unit with about 0.5 V of Vdsat at 125 C.
+With every bias unit on vg at 32/4 um and the well at VDD (development
+copy of the bias cell), MPO kept at least 0.127 V and MPB 0.062 V over
+tt, ss_cold, ff_hot and fs, sf and ss at 125 C with resistors low, and line
+read 0.040, 0.051 and 0.191% at tt, ss_cold and ff_hot. The OTA is back at
+its first-cut form, and the wider unit, which also adds gate area on vg for
+the start-up to charge, is left to the bias cell.
