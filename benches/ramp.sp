@@ -33,7 +33,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 * Gear integration, as in the wake bench
 .options method=gear
 
-.save v(vdd) i(vio) v(xdut.xsu.trip) v(xdut.xsu.inject)
+.save v(vdd) i(vio) v(xdut.trip) v(xdut.xsu.inject)
 
 .control
 
@@ -44,10 +44,10 @@ let io = 0
 let trip = 0
 let gate = vdd_cs
 meas tran io     avg i(vio)             from=140u to=150u
-meas tran trip   avg v(xdut.xsu.trip)   from=140u to=150u
+meas tran trip   avg v(xdut.trip)   from=140u to=150u
 meas tran gate   avg v(xdut.xsu.inject) from=140u to=150u
 let t_trip = -1
-meas tran t_trip when v(xdut.xsu.trip)=1 rise=1
+meas tran t_trip when v(xdut.trip)=1 rise=1
 if t_trip > 0
   meas tran vdd_trip find v(vdd) at=$&t_trip
   echo "ramp100_trip_vdd_v = $&vdd_trip"
@@ -80,17 +80,17 @@ let io2 = 0
 let trip2 = 0
 let gate2 = vdd_cs
 meas tran io1    avg i(vio)             from=1.09m to=1.1m
-meas tran trip1  avg v(xdut.xsu.trip)   from=1.09m to=1.1m
+meas tran trip1  avg v(xdut.trip)   from=1.09m to=1.1m
 meas tran gate1  avg v(xdut.xsu.inject) from=1.09m to=1.1m
 meas tran io2    avg i(vio)             from=12.2m to=12.21m
-meas tran trip2  avg v(xdut.xsu.trip)   from=12.2m to=12.21m
+meas tran trip2  avg v(xdut.trip)   from=12.2m to=12.21m
 meas tran gate2  avg v(xdut.xsu.inject) from=12.2m to=12.21m
-meas tran trip_off find v(xdut.xsu.trip) at=11.11m
+meas tran trip_off find v(xdut.trip) at=11.11m
 echo "cycle_trip_node_before_rise_v = $&trip_off"
 let t_trip1 = -1
 let t_trip2 = -1
-meas tran t_trip1 when v(xdut.xsu.trip)=1 rise=1
-meas tran t_trip2 when v(xdut.xsu.trip)=1 rise=1 td=11.11m
+meas tran t_trip1 when v(xdut.trip)=1 rise=1
+meas tran t_trip2 when v(xdut.trip)=1 rise=1 td=11.11m
 if t_trip1 > 0
   meas tran vdd_trip1 find v(vdd) at=$&t_trip1
   echo "ramp1m_trip_vdd_v = $&vdd_trip1"

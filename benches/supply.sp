@@ -17,7 +17,7 @@ rt3   low   trim3 1k
 xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .include load.inc
 
-.save i(vsup) i(vio) v(xdut.xsu.trip) v(xdut.vbg) v(xdut.va)
+.save i(vsup) i(vio) v(xdut.trip) v(xdut.vbg) v(xdut.va)
 .csparam r2a = 95.5e3
 
 .control

@@ -11,7 +11,7 @@
 .nodeset v(xdut.xvi.gm)={vdd - 1.102 + 1.8e-3*(ns_temp - 27)}
 .nodeset v(xdut.xvi.gc)={vdd - 1.505 + 0.75e-3*(ns_temp - 27)}
 .nodeset v(xdut.xvi.nb)={0.923 - 1.15e-3*(ns_temp - 27)}
-.nodeset v(xdut.xsu.trip)={vdd}    v(xdut.xsu.arm)=0
+.nodeset v(xdut.trip)={vdd}    v(xdut.xsu.tripped)={vdd}  v(xdut.xsu.arm)=0
 .nodeset v(xdut.xsu.sense)=0       v(xdut.xsu.sense_mid)=0
 
 * Taps below the closed switch hang from the string, and a Newton start far

@@ -30,8 +30,8 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .csparam vdd_cs = {vdd}
 
 .save v(en) i(vio) v(xdut.vbg) v(xdut.va) v(xdut.vb) v(xdut.vg) v(xdut.d1) v(xdut.d2)
-+ v(xdut.ib_amp) v(xdut.ib_ota) v(xdut.top) v(xdut.gf) v(xdut.xsu.arm) v(xdut.xsu.trip)
-+ v(xdut.xsu.inject) @m.xdut.xsu.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]
++ v(xdut.ib_amp) v(xdut.ib_ota) v(xdut.top) v(xdut.gf) v(xdut.xsu.arm) v(xdut.trip)
++ v(xdut.xsu.inject) v(xdut.xsu.sense) v(xdut.drive) @m.xdut.xsu.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 set wr_singlescale
@@ -43,40 +43,95 @@ let i_core = (v(xdut.vbg) - v(xdut.va)) / r2a
 let i_inject = @m.xdut.xsu.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]
 let half = vdd_cs / 2
 meas tran io_tran   avg i(vio)              from=38u to=40u
-meas tran trip_end  avg v(xdut.xsu.trip)    from=38u to=40u
+meas tran trip_end  avg v(xdut.trip)    from=38u to=40u
 meas tran gate_end  avg v(xdut.xsu.inject)  from=38u to=40u
 meas tran core_end  avg i_core              from=38u to=40u
 
-* Start-up at the trip
+* Injector gate pulses after EN
 let t_en = -1
+meas tran t_en when v(en)=half rise=1
+let gate = v(xdut.xsu.inject)
+let time_axis = time
+let points = length(gate)
+let pulses = 0
+let t_start = -1
+let t_end = -1
+let above = 0
+let index = 0
+while index < points
+  if time_axis[index] > t_en
+    if gate[index] > half
+      if above = 0
+        let pulses = pulses + 1
+        if pulses = 1
+          let t_start = time_axis[index]
+        end
+      end
+      let above = 1
+    else
+      if above = 1
+        if pulses = 1
+          let t_end = time_axis[index]
+        end
+      end
+      let above = 0
+    end
+  end
+  let index = index + 1
+end
+echo "inject_pulses = $&pulses"
+
+* Lowest first-stage output after EN
+meas tran d1_min min v(xdut.d1) from=$&t_en to=40u
+meas tran d2_min min v(xdut.d2) from=$&t_en to=40u
+let d_min = d1_min
+if d2_min < d_min
+  let d_min = d2_min
+end
+echo "d1_min_v = $&d_min"
+
+* Io overshoot against the final Io
+meas tran io_peak max i(vio) from=$&t_en to=40u
+let io_peak_pct = (io_peak/io_tran - 1)*100
+echo "io_peak_pct = $&io_peak_pct"
+
+* Start-up at the trip
 let t_trip = -1
-let t_first = -1
-meas tran t_en    when v(en)=half rise=1
-meas tran t_trip  when v(xdut.xsu.trip)=half rise=1
-meas tran t_first when v(xdut.xsu.inject)=half fall=1
+meas tran t_trip when v(xdut.trip)=half rise=1
 if t_trip > 0
   meas tran trip_vg   find v(xdut.vg) at=$&t_trip
   meas tran trip_d1   find v(xdut.d1) at=$&t_trip
   meas tran trip_gf   find v(xdut.gf) at=$&t_trip
   meas tran trip_core find i_core     at=$&t_trip
-  meas tran i_inj_peak max   i_inject from=$&t_en to=$&t_trip
-  meas tran q_first    integ i_inject from=$&t_en to=$&t_first
-  meas tran q_total    integ i_inject from=$&t_en to=$&t_trip
   let trip_t_us = (t_trip - t_en) * 1e6
-  let first_pulse_us = (t_first - t_en) * 1e6
   let trip_core_ua = trip_core * 1e6
-  let i_inj_peak_ua = i_inj_peak * 1e6
-  let q_first_pc = q_first * 1e12
-  let q_total_pc = q_total * 1e12
   echo "trip_t_us = $&trip_t_us"
   echo "trip_vg_v = $&trip_vg"
   echo "trip_d1_v = $&trip_d1"
   echo "trip_ota_out_v = $&trip_gf"
   echo "trip_core_ua = $&trip_core_ua"
-  echo "inject_peak_ua = $&i_inj_peak_ua"
-  echo "inject_first_pulse_us = $&first_pulse_us"
-  echo "inject_first_charge_pc = $&q_first_pc"
-  echo "inject_charge_pc = $&q_total_pc"
+end
+
+* First injection: duration, charge, delay to the trip. A trip before the
+* injector gate falls counts as no delay, since the trip is what ends it.
+if t_end > t_start
+  if t_start > 0
+    meas tran i_inj_peak max   i_inject from=$&t_start to=$&t_end
+    meas tran q_inject   integ i_inject from=$&t_start to=$&t_end
+    let inject_us = (t_end - t_start) * 1e6
+    let i_inj_peak_ua = i_inj_peak * 1e6
+    let q_inject_pc = q_inject * 1e12
+    echo "inject_us = $&inject_us"
+    echo "inject_peak_ua = $&i_inj_peak_ua"
+    echo "inject_charge_pc = $&q_inject_pc"
+    if t_trip > 0
+      let trip_delay_us = (t_trip - t_end) * 1e6
+      if trip_delay_us < 0
+        let trip_delay_us = 0
+      end
+      echo "trip_delay_us = $&trip_delay_us"
+    end
+  end
 end
 let core_end_ua = core_end * 1e6
 echo "core_final_ua = $&core_end_ua"

@@ -41,6 +41,8 @@ set header {
 * Loop nodes
 .nodeset v(xdut.vbg)={ns_vbg} v(xdut.va)={ns_vbe} v(xdut.vb)={ns_vbe}
 .nodeset v(xdut.vg)={vdd-1.35} v(xdut.xloop.xamp.xamp.vbp)={vdd-1.35}
+.nodeset v(xdut.xloop.xamp.xamp.vbl)={vdd-1.35} v(xdut.xloop.xbias.sd)={vdd-0.01}
+.nodeset v(xdut.drive)={1.48 + 3.2e-3*(ns_temp - 27)}
 .nodeset v(xdut.d1)=1.0 v(xdut.d2)=1.0 v(xdut.xloop.xamp.s)={ns_vbe+ns_vsg}
 .nodeset v(xdut.xloop.xcore.e2)={ns_e2}
 }

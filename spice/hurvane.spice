@@ -9,8 +9,8 @@
 xen    VDD VSS EN en_i enb_i                      enbuf
 
 * Bandgap loop
-xloop  VDD VSS vg vg vbg va vb d1 d2 ib_amp ib_ota en_i enb_i bgloop
-xsu    VDD VSS vg d1 d2 en_i enb_i                startup
+xloop  VDD VSS vg vg vbg va vb d1 d2 drive trip ib_amp ib_ota en_i enb_i bgloop
+xsu    VDD VSS vg drive trip d1 d2 en_i enb_i     startup
 
 * Voltage to current
 xota   VDD VSS vbg top gf ib_ota en_i enb_i       ota
