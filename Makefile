@@ -9,7 +9,7 @@ CONFIG    := signoff/hurvane.toml
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlists layout schematics wake test unit test-startup signoff clean
+.PHONY: all netlists layout schematics wake test unit signoff clean
 
 all: wake
 
@@ -50,13 +50,10 @@ wake: netlists layout
 unit:
 	tclsh tests/run_unit.tcl
 
-test-startup: netlists
-	tclsh tests/startup_injector.tcl
-
 signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: netlists layout unit test-startup signoff
+test: netlists layout unit signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -119,5 +119,39 @@ else
     echo "io_ua = $&io_ua"
   end
 end
+
+* 100 ms ramp. The step is capped at 2 us so the run stays near 50,000
+* points; the edges where the circuit wakes are refined by the integrator.
+alterparam t_rise1 = 100m
+alterparam t_hold1 = 100.2m
+alterparam t_fall = 100.21m
+alterparam t_off = 110m
+alterparam t_rise2 = 111m
+alterparam t_hold2 = 112m
+reset
+tran 1u 100.2m 0 2u
+let half = vdd_cs / 2
+let io3 = 0
+let trip3 = 0
+let gate3 = vdd_cs
+meas tran io3    avg i(vio)             from=100.1m to=100.2m
+meas tran trip3  avg v(xdut.trip)   from=100.1m to=100.2m
+meas tran gate3  avg v(xdut.xsu.inject) from=100.1m to=100.2m
+let t_trip3 = -1
+meas tran t_trip3 when v(xdut.trip)=1 rise=1
+if t_trip3 > 0
+  meas tran vdd_trip3 find v(vdd) at=$&t_trip3
+  echo "ramp100m_trip_vdd_v = $&vdd_trip3"
+end
+if trip3 < half
+  echo "ramp 100 ms check failed: the start-up latch has not tripped"
+else
+  if gate3 > 0.3
+    echo "ramp 100 ms check failed: the injector gate is still high"
+  else
+    let io_ua = io3 * 1e6
+    echo "io_ua = $&io_ua"
+  end
+end
 .endc
 .end

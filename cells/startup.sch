@@ -89,12 +89,12 @@ C {lab_pin.sym} 240 800 0 0 {name=l48 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 280 770 0 1 {name=l49 sig_type=std_logic lab=sense_source}
 C {lab_pin.sym} 280 800 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {one MP0 unit, 1:5 copy} 220 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 520 800 0 0 {name=RS1 W=0.35 L=45 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 520 800 0 0 {name=RS1 W=0.35 L=50 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 770 0 0 {name=l51 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 520 830 0 0 {name=l52 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 500 800 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {0.66 MOhm with RS2, sense threshold near MP0's target at tt} 480 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 780 800 0 0 {name=RS2 W=0.35 L=45 model=res_xhigh_po spiceprefix=X mult=1}
+T {0.73 MOhm with RS2, MNS 0.15 V over threshold at the final current, slow and cold} 480 845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 780 800 0 0 {name=RS2 W=0.35 L=50 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 770 0 0 {name=l54 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 780 830 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 800 0 0 {name=l56 sig_type=std_logic lab=VSS}
