@@ -275,3 +275,75 @@ The first string had no VSS pin and tied each xhigh piece's substrate terminal
 to its own lower end. The string now has a VSS port for those terminals, so
 the pieces see the substrate they sit on; line and trim at tt read the same
 figures to the third digit after the change.
+7 Gate line and start-up, second cut
+====================================
+
+Runs in this section are ``signoff sim`` of the bench named on the schematic,
+with 400 fF on the amplifier's common source S, unless a development deck is
+named.
+
+7.1 An RC from the amplifier to vg could not hold the loop
+-----------------------------------------------------------
+
+With 1 MOhm from the amplifier's output to vg and 2 pF from vg to VDD (a
+development copy of stab_core and of the supply-rejection deck), Io per volt
+of supply at 1 MHz fell from +1.9 to -18.9 dB against 16 uA/V at tt, but the
+core loop kept 1 degree of phase margin at 0.32 MHz. A lag zero (4 MOhm,
+5 pF, 160 kOhm) gave 24 degrees and -14.9 dB. A pole low enough for -20 dB
+needs a crossover of 20 to 40 kHz, too slow for the wake. vg is now the
+drain of MN3 and the gate of a PMOS diode (MPD1, MPD2), so it is referenced
+to VDD by the diode itself, and the amplifier drives MN3's gate (DRIVE).
+
+7.2 A positive inner loop through the amplifier's own bias
+-----------------------------------------------------------
+
+With MN3 in place, vg down raises the amplifier's PTAT bias and so its
+second-stage load current, which pushes DRIVE up and vg further down.
+stab_core at tt read 0 degrees of phase margin with the load's gate on VBP
+(Cc 2.2 pF), and 12 degrees with 100 kOhm of source degeneration in its
+place. The load's gate is now fed through 4 MOhm with 0.5 pF to VDD, which
+gives 58.6, 56.3 and 60.9 degrees at 0.28, 0.25 and 0.27 MHz (stab_core at
+tt, ss_cold, ff_hot).
+
+7.3 The filter left the second stage without a pull-up at wake
+---------------------------------------------------------------
+
+The filtered gate starts at VDD, so for about 2 us after enable the second
+stage could only pull DRIVE down. At tt the loop fell to a fraction of its
+current and took 15 to 30 us to recover (wake bench). A transmission gate now
+shorts the filter until the start-up trips. A PMOS alone passed too little
+with VBP near 1.2 V at ss, -40 C, 2.7 V, as the review of the change showed.
+
+7.4 The amplifier starved after a dip of the core current
+----------------------------------------------------------
+
+Any undershoot of the core current after the trip also cut the amplifier's
+PTAT bias, and the loop crept back over 10 to 25 us at tt. A 2.3 MOhm string
+from VDD (switched by ENB_I) adds a floor of 0.45 to 1.8 uA to the
+amplifier's bias, and the wake at tt came down from 10 to 5.7 us.
+
+7.5 Injection stopped by the sense input relaxed again
+-------------------------------------------------------
+
+With the sense both stopping the injector (through the NOR) and tripping the
+latch through the D1/D2 devices, the injector gate rose four times at tt: the
+sense dropped as soon as the injector stopped, before the latch could trip.
+The injector is now stopped by the latch alone, and the latch trips on the
+sense alone. One injection per enable is read at every corner and at ff,
+2.7 V, 125 C (wake bench).
+
+7.6 DRIVE carried past its operating point
+------------------------------------------
+
+A current injector on DRIVE alone ran DRIVE to VDD before vg, slowed by its
+capacitance, brought the sense up; the core reached 23 uA and the loop then
+collapsed. DRIVE now gets a shared charge from CP, precharged to VDD with EN
+low, and vg gets its own sized pulse from MNI. The review of the change
+showed that the shared charge tracks VDD while MN3's gate voltage does not,
+so at the crossings DRIVE can land 0.6 V off; that case is not yet run.
+
+7.7 Trip margin at ss_cold
+--------------------------
+
+With 0.66 MOhm of sense resistance MNS sat 0.106 V over its threshold at the
+final current at ss_cold (startup bench). 0.73 MOhm gives 0.219 V.

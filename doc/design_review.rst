@@ -137,3 +137,85 @@ at tt and ss_cold, and the loop restarts by itself: Io is back within 2% in
 3.2, 3.7 and 1.8 us after the supply returns. After the 1 us enable pulse the
 latch re-arms and the wake repeats, with Io within 2% in 1.77, 4.22 and
 2.39 us.
+
+4 Review of the first cut
+=========================
+
+The first cut's waveforms and cases run beside it showed the faults below.
+The start-up and the core loop's compensation were changed for them, and the
+change was reviewed before it was built by a reviewer who had only the
+specification and the plan with the change. Figures are from
+``signoff sim signoff/hurvane.toml BENCH`` at tt, ss_cold and ff_hot, in that
+order, on the schematic, with 400 fF on the amplifier's common source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 14 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - C1
+     - The injection ran as a relaxation oscillation of 23 to 33 pulses, D1 and D2 were dragged to -0.3 V through the Miller capacitor, and a tenth-size injector moved no row.
+     - fatal
+     - vg is held by a PMOS diode and driven through MN3, so the Miller capacitor is off the injected line. DRIVE gets a charge shared from a precharged 0.8 pF capacitor, vg gets MNI's pulse, and the latch alone stops the injection.
+     - wake (inject_pulses, d1_min, inject_time, trip_delay), startup (startup_inject), the injector fault
+     - One pulse at every corner and at ff, 2.7 V, 125 C. D1 and D2 at least -0.054, -0.042 and -0.078 V (-0.066 V at the crossing). Injection 0.19, 0.29 and 0.18 us (0.32 us at the crossing), the trip within 10 ns of its end. A tenth-size MNI reads 3.5 uA against the 12 uA row at tt.
+   * - C2
+     - With EN tied high and a ramp of 20 ms or more at 125 C the latch came up tripped and the core stayed dead.
+     - fatal
+     - The latch's arm-side pull-up is 12 times the trip side's, so a quasi-static supply settles armed. The amplifier's bias floor also restarts a dead core.
+     - ramp with a 100 ms ramp
+     - A quasi-static sweep of VDD at ff_hot (development deck) ended with the core alive (Io 18.3 uA). The 100 ms ramp's results are in the hand-back notes, not yet in this table.
+   * - C3
+     - Io followed the supply at +2.4 dB against 16 uA/V at 1 MHz.
+     - serious
+     - vg is a diode node referenced to VDD with 3 pF to VDD. The plan's RC filter was tried first and could not hold the loop (design notes, 7.1).
+     - psrr (psrr_1mhz)
+     - -21.2, -21.1 and -21.3 dB at 1 MHz; -54.7, -53.9 and -53.0 dB at 10 kHz. Core loop 58.6, 56.3 and 60.9 degrees at 0.28, 0.25 and 0.27 MHz.
+   * - C4
+     - Io peaked at 6 times its final value at every wake.
+     - serious
+     - Not built.
+     - wake (io_overshoot)
+     - 504, 649 and 370% (345% at the crossing). Listed as pending.
+   * - C6
+     - Injector at 16 uA at ff, 2.7 V, 125 C and trip devices 73 mV over threshold at ss_cold, checked by a script outside the sign-off.
+     - serious
+     - The startup bench measures the new injector and the trip device's margin at the final core current. The trip devices on D1 and D2 are gone, and the sense resistor is 0.73 MOhm.
+     - startup (startup_inject, startup_trip_margin, startup_inject_low_supply)
+     - MNI 35.0, 26.2 and 31.3 uA (15.8 uA at the crossing). MNS 0.66, 0.22 and 1.29 V over threshold.
+
+The review of the change found seven cases. Their status in this cut:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40
+
+   * - #
+     - Case
+     - Status
+   * - 1
+     - The PMOS bypass of the load filter passes too little at ss, -40 C, 2.7 V.
+     - Fixed: a transmission gate, driven by the trip directly. Wake at ss_cold 8.2 us.
+   * - 2
+     - After a 1 us EN-low pulse the bypass stays open and the load is off at re-enable.
+     - Fixed by the same change: the bypass closes as soon as EN falls (the trip is reset). The 1 us pulse was not rerun.
+   * - 3
+     - The charge shared onto DRIVE tracks VDD, while MN3's gate voltage does not (up to 0.6 V off at ss, 125 C, 2.7 V and ff, -40 C, 3.6 V).
+     - Open. Those crossings were not run.
+   * - 4
+     - The trip is a threshold on the sense resistor, so it stops the injection at 33% of the final current when hot and near 90% when cold.
+     - Open. The margin row holds at every corner, but the stop point still moves with temperature.
+   * - 5
+     - The inner loop is unfiltered while the bypass is closed, and the filter pole spreads over 54 to 139 kHz.
+     - Partly: the bypass now opens at the trip. stab_core was not run with the bypass closed or at the R and C crossings.
+   * - 6
+     - Repairs 2 and 4 were not in the change.
+     - Repair 2 as above. Repair 4 open.
+   * - 7
+     - The core loop's 1 MHz and the wake's 3 us budgets are missed.
+     - Recorded: the loop crosses at 0.25 to 0.28 MHz and the wake is 5.5 to 8.2 us (wake_fast missed).

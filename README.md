@@ -86,7 +86,7 @@ below:
 | Command | What it does |
 |---|---|
 | `make` | types out the schematics, netlists them and wakes the whole circuit at tt, printing Io (`io_ua`) and the wake time (`t_settle_us`) |
-| `make test` | the measurement scripts' tests, the start-up injector test, and `signoff run signoff/hurvane.toml`, then prints the pending list |
+| `make test` | the measurement scripts' tests and `signoff run signoff/hurvane.toml`, then prints the pending list |
 
 The project needs these tools on the PATH: `signoff`, xschem, ngspice, Magic,
 Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
@@ -105,15 +105,23 @@ and the OTA output are clamped to VSS, the mirror gates are at VDD, the trim
 switches are open and the start-up latch is armed. No path from VDD to VSS
 conducts.
 
-When EN rises, the start-up's injector (an NMOS sink of 26 to 35 uA) pulls vg
-down while D1 is shorted to D2, so that the Miller capacitor cannot drag D1
-below VSS. A 1:5 copy of the core source senses the core current and stops
-the injector near its target. The latch trips once the sense is up and the
-amplifier conducts (D1 or D2 above one threshold), which holds whichever side
-of the target the core is on. The injector and the sense leg are then off for
-good. A MIM capacitor from the armed node to VDD brings the latch up armed
-when the supply rises with EN tied high, so the core also starts without an
-enable edge.
+The error amplifier drives the gate of MN3 (node DRIVE), and MN3's drain
+is the gate line vg, held by a PMOS diode of two MP0 units with 3 pF to VDD.
+vg is therefore referenced to VDD, so Io does not follow the supply above the
+core loop's bandwidth. The amplifier's second-stage load takes its gate
+through a 4 MOhm, 0.5 pF filter, because the amplifier's bias comes from vg
+and would otherwise close a positive loop around MN3. A 2.3 MOhm string adds
+a floor to the amplifier's bias, so a dip of the core current cannot starve it.
+
+When EN rises, the start-up shares a capacitor precharged to VDD with DRIVE,
+which puts MN3 near its operating current, and MNI pulls vg down with a
+pulse sized for the capacitance on vg. A 1:5 copy of the core source senses
+the core current, and the latch trips when it passes its threshold. The trip
+ends the injection, turns the sense leg off, and closes the load's filter,
+which a transmission gate has shorted until then. D1 is lifted through the
+Miller capacitor and stays above VSS. The latch's arm-side pull-up is far
+stronger than its trip-side pull-up, so a supply that rises with EN tied high
+leaves it armed however slowly it rises.
 
 The OTA copies Vbg onto the top of the resistor string through the follower
 MN_F, and the wide-swing cascode mirror returns the follower's current as Io.
@@ -135,7 +143,7 @@ The project is laid out as follows.
 | `benches/nodeset.inc` | woken-circuit nodesets, typed out by `scripts/mknodeset.tcl` |
 | `scripts/settle.tcl` | wake time from the wake bench's waveform |
 | `signoff/` | the specification's locked limits, the sign-off configuration and the pending list |
-| `tests/` | tests of the measurement scripts, the start-up injector test and the planted faults |
+| `tests/` | tests of the measurement scripts and the planted faults |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met while building, with causes and fixes |
 
