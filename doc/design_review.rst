@@ -163,13 +163,13 @@ order, on the schematic, with 400 fF on the amplifier's common source.
      - fatal
      - vg is held by a PMOS diode and driven through MN3, so the Miller capacitor is off the injected line. DRIVE gets a charge shared from a precharged 0.8 pF capacitor, vg gets MNI's pulse, and the latch alone stops the injection.
      - wake (inject_pulses, d1_min, inject_time, trip_delay), startup (startup_inject), the injector fault
-     - One pulse at every corner and at ff, 2.7 V, 125 C. D1 and D2 at least -0.054, -0.042 and -0.078 V (-0.066 V at the crossing). Injection 0.19, 0.29 and 0.18 us (0.32 us at the crossing), the trip within 10 ns of its end. A tenth-size MNI reads 3.5 uA against the 12 uA row at tt.
+     - One pulse at every corner and at ff, 2.7 V, 125 C. D1 and D2 at least -0.054, -0.008 and -0.078 V (-0.066 V at the crossing). Injection 0.19, 0.28 and 0.18 us (0.32 us at the crossing), the trip within 10 ns of its end. Wake 5.88, 8.16 and 3.23 us (5.71 us at the crossing). A tenth-size MNI reads 3.5 uA against the 12 uA row at tt.
    * - C2
      - With EN tied high and a ramp of 20 ms or more at 125 C the latch came up tripped and the core stayed dead.
      - fatal
      - The latch's arm-side pull-up is 12 times the trip side's, so a quasi-static supply settles armed. The amplifier's bias floor also restarts a dead core.
      - ramp with a 100 ms ramp
-     - A quasi-static sweep of VDD at ff_hot (development deck) ended with the core alive (Io 18.3 uA). The 100 ms ramp's results are in the hand-back notes, not yet in this table.
+     - At ff_hot the latch trips at VDD 1.43, 1.34 and 1.33 V on the 100 us, 1 ms and 100 ms ramps, and Io is 18.33 uA after each of the four rises. The bench took 11.6 minutes of CPU at ff_hot.
    * - C3
      - Io followed the supply at +2.4 dB against 16 uA/V at 1 MHz.
      - serious
@@ -200,7 +200,7 @@ The review of the change found seven cases. Their status in this cut:
      - Status
    * - 1
      - The PMOS bypass of the load filter passes too little at ss, -40 C, 2.7 V.
-     - Fixed: a transmission gate, driven by the trip directly. Wake at ss_cold 8.2 us.
+     - Fixed: a transmission gate, driven by the trip directly. Wake at ss_cold 8.16 us.
    * - 2
      - After a 1 us EN-low pulse the bypass stays open and the load is off at re-enable.
      - Fixed by the same change: the bypass closes as soon as EN falls (the trip is reset). The 1 us pulse was not rerun.
@@ -218,4 +218,4 @@ The review of the change found seven cases. Their status in this cut:
      - Repair 2 as above. Repair 4 open.
    * - 7
      - The core loop's 1 MHz and the wake's 3 us budgets are missed.
-     - Recorded: the loop crosses at 0.25 to 0.28 MHz and the wake is 5.5 to 8.2 us (wake_fast missed).
+     - Recorded: the loop crosses at 0.25 to 0.28 MHz and the wake is 3.2 to 8.2 us (wake_fast missed at tt, ss_cold and the crossing).
