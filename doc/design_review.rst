@@ -169,7 +169,7 @@ order, on the schematic, with 400 fF on the amplifier's common source.
      - fatal
      - The latch's arm-side pull-up is 12 times the trip side's, so a quasi-static supply settles armed. The amplifier's bias floor also restarts a dead core.
      - ramp with a 100 ms ramp
-     - At ff_hot the latch trips at VDD 1.43, 1.34 and 1.33 V on the 100 us, 1 ms and 100 ms ramps, and Io is 18.33 uA after each of the four rises. The bench took 11.6 minutes of CPU at ff_hot.
+     - At tt the latch trips at VDD 1.43, 1.40, 1.39 (after the power cycle) and 1.39 V on the 100 us, 1 ms and 100 ms ramps, and Io is 15.84 uA after each of the four rises; at ff_hot 1.43, 1.34 and 1.33 V, Io 18.33 uA after each. ss_cold was not run. The bench takes 12.1 minutes of CPU at tt and 11.6 at ff_hot.
    * - C3
      - Io followed the supply at +2.4 dB against 16 uA/V at 1 MHz.
      - serious
