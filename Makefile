@@ -10,7 +10,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-png schematics wake test unit test-startup signoff crossings trim-mc clean
+.PHONY: all netlists layout layout-png schematics wake test unit signoff crossings trim-mc clean
 
 all: wake
 
@@ -72,13 +72,10 @@ trim-mc: netlists layout
 unit:
 	tclsh tests/run_unit.tcl
 
-test-startup: netlists
-	tclsh tests/startup_injector.tcl
-
 signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: netlists layout unit test-startup signoff
+test: netlists layout unit signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

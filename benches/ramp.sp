@@ -33,7 +33,7 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 * Gear integration, as in the wake bench
 .options method=gear
 
-.save v(vdd) i(vio) v(xdut.xsu.trip) v(xdut.xsu.inject)
+.save v(vdd) i(vio) v(xdut.trip) v(xdut.xsu.inject)
 
 .control
 
@@ -44,10 +44,10 @@ let io = 0
 let trip = 0
 let gate = vdd_cs
 meas tran io     avg i(vio)             from=140u to=150u
-meas tran trip   avg v(xdut.xsu.trip)   from=140u to=150u
+meas tran trip   avg v(xdut.trip)   from=140u to=150u
 meas tran gate   avg v(xdut.xsu.inject) from=140u to=150u
 let t_trip = -1
-meas tran t_trip when v(xdut.xsu.trip)=1 rise=1
+meas tran t_trip when v(xdut.trip)=1 rise=1
 if t_trip > 0
   meas tran vdd_trip find v(vdd) at=$&t_trip
   echo "ramp100_trip_vdd_v = $&vdd_trip"
@@ -80,17 +80,17 @@ let io2 = 0
 let trip2 = 0
 let gate2 = vdd_cs
 meas tran io1    avg i(vio)             from=1.09m to=1.1m
-meas tran trip1  avg v(xdut.xsu.trip)   from=1.09m to=1.1m
+meas tran trip1  avg v(xdut.trip)   from=1.09m to=1.1m
 meas tran gate1  avg v(xdut.xsu.inject) from=1.09m to=1.1m
 meas tran io2    avg i(vio)             from=12.2m to=12.21m
-meas tran trip2  avg v(xdut.xsu.trip)   from=12.2m to=12.21m
+meas tran trip2  avg v(xdut.trip)   from=12.2m to=12.21m
 meas tran gate2  avg v(xdut.xsu.inject) from=12.2m to=12.21m
-meas tran trip_off find v(xdut.xsu.trip) at=11.11m
+meas tran trip_off find v(xdut.trip) at=11.11m
 echo "cycle_trip_node_before_rise_v = $&trip_off"
 let t_trip1 = -1
 let t_trip2 = -1
-meas tran t_trip1 when v(xdut.xsu.trip)=1 rise=1
-meas tran t_trip2 when v(xdut.xsu.trip)=1 rise=1 td=11.11m
+meas tran t_trip1 when v(xdut.trip)=1 rise=1
+meas tran t_trip2 when v(xdut.trip)=1 rise=1 td=11.11m
 if t_trip1 > 0
   meas tran vdd_trip1 find v(vdd) at=$&t_trip1
   echo "ramp1m_trip_vdd_v = $&vdd_trip1"
@@ -116,6 +116,40 @@ else
     echo "ramp after power cycle check failed: the injector gate is still high"
   else
     let io_ua = io2 * 1e6
+    echo "io_ua = $&io_ua"
+  end
+end
+
+* 100 ms ramp. The step is capped at 2 us so the run stays near 50,000
+* points; the edges where the circuit wakes are refined by the integrator.
+alterparam t_rise1 = 100m
+alterparam t_hold1 = 100.2m
+alterparam t_fall = 100.21m
+alterparam t_off = 110m
+alterparam t_rise2 = 111m
+alterparam t_hold2 = 112m
+reset
+tran 1u 100.2m 0 2u
+let half = vdd_cs / 2
+let io3 = 0
+let trip3 = 0
+let gate3 = vdd_cs
+meas tran io3    avg i(vio)             from=100.1m to=100.2m
+meas tran trip3  avg v(xdut.trip)   from=100.1m to=100.2m
+meas tran gate3  avg v(xdut.xsu.inject) from=100.1m to=100.2m
+let t_trip3 = -1
+meas tran t_trip3 when v(xdut.trip)=1 rise=1
+if t_trip3 > 0
+  meas tran vdd_trip3 find v(vdd) at=$&t_trip3
+  echo "ramp100m_trip_vdd_v = $&vdd_trip3"
+end
+if trip3 < half
+  echo "ramp 100 ms check failed: the start-up latch has not tripped"
+else
+  if gate3 > 0.3
+    echo "ramp 100 ms check failed: the injector gate is still high"
+  else
+    let io_ua = io3 * 1e6
     echo "io_ua = $&io_ua"
   end
 end
