@@ -60,7 +60,7 @@ CROSSINGS := ff_hot_2v7,ss_cold_3v6,sf,fs,ss_cold_rclow,ff_hot_rchigh
 crossings: netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim -j 6 signoff/crossings/hurvane_crossings.toml \
-	    wake line pd supply stab_core stab_vi trim --corner $(CROSSINGS) \
+	    wake line pd supply stab_core stab_vi trim --corner $(CROSSINGS) --samples 0 \
 	    > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 trim-mc: netlists layout

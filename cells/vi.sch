@@ -63,7 +63,7 @@ C {lab_pin.sym} 540 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 400 0 0 {name=MP6 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l33 sig_type=std_logic lab=GC}
 C {lab_pin.sym} 760 400 0 0 {name=l34 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 800 370 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 370 0 1 {name=l35 sig_type=std_logic lab=GCS}
 C {lab_pin.sym} 800 400 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {main devices 0.13 to 0.2 V above Vdsat} 740 445 0 0 0.18 0.18 {}
 T {Power-down} -40 510 0 0 0.4 0.4 {}
@@ -73,30 +73,37 @@ C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=EN_I}
 C {lab_pin.sym} 20 570 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {mirror off with enable low} -40 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 600 0 0 {name=MPS2 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 630 0 1 {name=l41 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 240 600 0 0 {name=l42 sig_type=std_logic lab=EN_I}
-C {lab_pin.sym} 280 570 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 600 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 600 0 0 {name=MNS3 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 570 0 1 {name=l45 sig_type=std_logic lab=TOP}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 600 0 0 {name=MNS2 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 570 0 1 {name=l41 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 240 600 0 0 {name=l42 sig_type=std_logic lab=ENB_I}
+C {lab_pin.sym} 280 630 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 600 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {cascodes on at wake} 220 645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 600 0 0 {name=MPS6 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 630 0 1 {name=l45 sig_type=std_logic lab=GCS}
 C {lab_pin.sym} 500 600 0 0 {name=l46 sig_type=std_logic lab=ENB_I}
-C {lab_pin.sym} 540 630 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 600 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {string held at VSS, not floating} 480 645 0 0 0.18 0.18 {}
+C {lab_pin.sym} 540 570 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 600 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {opens MP6's path to the clamp} 480 645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 600 0 0 {name=MNS3 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 1 {name=l49 sig_type=std_logic lab=TOP}
+C {lab_pin.sym} 760 600 0 0 {name=l50 sig_type=std_logic lab=ENB_I}
+C {lab_pin.sym} 800 630 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {string held at VSS, not floating} 740 645 0 0 0.18 0.18 {}
 T {Wire loads} -40 710 0 0 0.4 0.4 {}
 C {capa.sym} 0 800 0 0 {name=CW1 m=1 value=50f}
-C {lab_pin.sym} 0 770 0 0 {name=l49 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 0 830 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 770 0 0 {name=l53 sig_type=std_logic lab=GM}
+C {lab_pin.sym} 0 830 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {capa.sym} 260 800 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 260 770 0 0 {name=l51 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 260 830 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 770 0 0 {name=l55 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 260 830 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {capa.sym} 520 800 0 0 {name=CW3 m=1 value=50f}
-C {lab_pin.sym} 520 770 0 0 {name=l53 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 520 830 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 770 0 0 {name=l57 sig_type=std_logic lab=TOP}
+C {lab_pin.sym} 520 830 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {capa.sym} 780 800 0 0 {name=CW4 m=1 value=50f}
-C {lab_pin.sym} 780 770 0 0 {name=l55 sig_type=std_logic lab=IOUT}
-C {lab_pin.sym} 780 830 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 770 0 0 {name=l59 sig_type=std_logic lab=IOUT}
+C {lab_pin.sym} 780 830 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {capa.sym} 1040 800 0 0 {name=CW5 m=1 value=130f}
-C {lab_pin.sym} 1040 770 0 0 {name=l57 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 1040 830 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 770 0 0 {name=l61 sig_type=std_logic lab=TOP}
+C {lab_pin.sym} 1040 830 0 0 {name=l62 sig_type=std_logic lab=VDD}
