@@ -17,6 +17,16 @@ rt3   low   trim3 1k
 xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .include load.inc
 
+* The transient starts from a power-down operating point, where the string
+* hangs from the open foot switches. The xhigh model has a false solution
+* tens of volts away there (design notes, 4.1.1), found at sf, so the taps
+* and TOP are steered to VSS.
+.nodeset v(xdut.t0)=0  v(xdut.t1)=0  v(xdut.t2)=0  v(xdut.t3)=0
++        v(xdut.t4)=0  v(xdut.t5)=0  v(xdut.t6)=0  v(xdut.t7)=0
++        v(xdut.t8)=0  v(xdut.t9)=0  v(xdut.t10)=0 v(xdut.t11)=0
++        v(xdut.t12)=0 v(xdut.t13)=0 v(xdut.t14)=0 v(xdut.t15)=0
++        v(xdut.top)=0
+
 .save i(vsup) i(vio) v(xdut.trip) v(xdut.vbg) v(xdut.va)
 .csparam r2a = 95.5e3
 

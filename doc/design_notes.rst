@@ -520,3 +520,60 @@ so at the crossings DRIVE can land 0.6 V off; that case is not yet run.
 
 With 0.66 MOhm of sense resistance MNS sat 0.106 V over its threshold at the
 final current at ss_cold (startup bench). 0.73 MOhm gives 0.219 V.
+
+11.8 Io spike from the output cascodes' release
+-----------------------------------------------
+
+With the cascode gate GC held at VDD while EN was low, the cascodes stayed
+off for the first 0.4 us of the wake while the follower pulled the mirror
+gate GM down to 1.75 V, and when the 1:16 sample brought GC down, IOUT took
+102.6 uA for about 50 ns (development copy of the wake bench at tt, plotted).
+GC now rests at VSS, with MP6's path to it opened by a PMOS switch, so the
+cascodes conduct from the first moment and the mirror starts as a plain
+mirror. The peak fell to 16.9, 16.3 and 19.1 uA at tt, ss_cold and ff_hot
+(6, 19 and 4% over the final Io). The ss_cold peak at 1.65 us is TOP
+following the core's own overshoot after the trip (Vbg 2.46 V), not the
+mirror.
+
+11.9 Three attempts at the 3 us wake
+------------------------------------
+
+The wake_fast stretch row was tried three times on the second cut's loop
+(wake bench, schematic). With the second-stage filter bypassed until the trip
+and no delay, tt read about 5.7 us. With the bypass held about 1.5 us past
+the trip by a 4 MOhm, 1 pF delay, tt read 5.43 us and ss_cold 7.68 us. With
+the transmission-gate bypass that the review asked for, tt read 5.88 us and
+ss_cold 8.16 us. The limit is the core loop's crossover of 0.25 to 0.28 MHz
+and the core's overshoot after the trip (review of the change, S4 and S7).
+
+10.4 Wider bias units trade the OTA tail's margin for supply rejection
+----------------------------------------------------------------------
+
+With the second cut's gate line in place, every unit on vg (MP0, the two
+gate-line diodes, MPA, MPO and the start-up's sense copy) was widened from
+4/4 to 32/4 um in a development copy, as the review of the OTA change asked.
+MPO's margin at 2.7 V rose to 0.221, 0.166 and 0.264 V (tt, ss_cold, ff_hot,
+line), with MPB at 0.229, 0.248 and 0.202 V, and the wake rows held (wake
+5.33, 7.41 and 4.45 us; overshoot 3.8, 14.9 and 2.7%). Io per volt of supply
+at 1 MHz fell from -21.2 to -15.1 dB at tt and to -14.4 dB at ss_cold
+(psrr), with vg's capacitor at 3 pF, and to -12.5 dB at ss_cold with it at
+1 pF. A unit at an eighth of the overdrive has about 2.8 times the
+transconductance, so the same residual ripple on vg moves 2.8 times the
+current. The change is not built. This is the third recorded attempt at
+MPO's margin, after the two well connections of 10.1 and 10.3. A tail for the
+OTA from a local low-overdrive mirror would leave vg's units as they are, and
+is a change to the plan that has not been reviewed.
+
+12 Crossings
+============
+
+12.1 False string state in the power-down operating point at sf
+----------------------------------------------------------------
+
+At sf, 3.3 V, 27 C the supply and power-down benches read -825 uA of supply
+current and no Io (``make crossings``). Their transient starts from the
+operating point with EN low, and there the string sat in the xhigh model's
+false solution of note 4.1.1, with T15 at 60 V and TOP at 5 V (a development
+deck of that operating point). The wake bench, which nodesets the taps, was
+not affected. Both benches now steer the taps and TOP to VSS for that
+operating point, as the ramp bench does, and read 53.1 uA and 5.1 nA at sf.
