@@ -134,15 +134,13 @@ end
 foreach device xmna xmnb
   let s_ota = s_ota + onoise_total.m.xdut.xota.{$device}.msky130_fd_pr__nfet_g5v0d10v5^2/band
 end
+* The amplifier's share is its NMOS load. The core and the input pair are
+* simulated from their extracted layouts, where devices are renumbered, so
+* the pnp and pair noise cannot be named and stays in the rest.
 let s_amp = 0
 foreach device xamp.xml1 xamp.xml2
   let s_amp = s_amp + onoise_total.m.xdut.xloop.xamp.{$device}.msky130_fd_pr__nfet_g5v0d10v5^2/band
 end
-foreach device xm1a xm1b xm1c xm1d xm2a xm2b xm2c xm2d
-  let s_amp = s_amp + onoise_total.m.xdut.xloop.xamp.xpair.{$device}.msky130_fd_pr__pfet_g5v0d10v5^2/band
-end
-* The core is simulated from its extracted layout, where devices are
-* renumbered, so its pnp noise cannot be named and stays in the rest.
 let s_string_xhigh = 0
 foreach device rnx_top rnx15 rnx14 rnx13 rnx12 rnx11 rnx10 rnx9 rnx8
   let s_string_xhigh = s_string_xhigh + onoise_total_r.xdut.{$device}^2/band

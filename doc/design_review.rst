@@ -13,10 +13,13 @@ The plan was read against the specification by reviewers who had no part in
 it, working each failing case by hand from the kit's model files. Nothing was
 simulated in the review itself. Each fault below is kept with its severity,
 the fix now in the design, the bench or run that covers it and that run's
-result. Figures are from the schematic at tt, ss_cold and ff_hot, in that
-order, from ``signoff run signoff/hurvane.toml`` of this landing where the
-bench is a row's, and from ``signoff sim signoff/hurvane.toml BENCH --corner C``
-or a development deck where that is named.
+result. Figures are from the first cut's schematic at tt, ss_cold and
+ff_hot, in that order, from its landing's ``signoff run
+signoff/hurvane.toml`` where the bench is a row's, and from ``signoff sim
+signoff/hurvane.toml BENCH --corner C`` or a development deck where that is
+named. The second cut changed the start-up, the core loop and the output
+mirror (sections 4 and 5), and the figures of the second cut are in section 4
+and in the README's results.
 
 The faults and their status are listed in the following table.
 
@@ -101,9 +104,10 @@ instead of the planned -40 ppm/C.
 
 A second reading of the plan found three cases, each entered here and run on
 the built circuit. Each holds for the plan as written and is fixed in the
-design. The development runs named in this section and the next were made
-on the start-up cell as it stands, before the string gained its VSS port
-(design notes, section 6.4), and were not repeated after that change.
+design. The development runs named in this section were made on the first
+cut's start-up, before the string gained its VSS port (design notes, section
+6.4), and were not repeated after those changes. The second cut's start-up
+trips on the sense alone, so case 1's D1 and D2 trip devices are gone.
 
 .. list-table::
    :header-rows: 1
@@ -130,34 +134,37 @@ on the start-up cell as it stands, before the string gained its VSS port
 ================
 
 Two cases are recorded but not locked: a supply dip from 3.3 V to 1.5 V for
-20 us with EN high, and EN low for 1 us. They were run once in development
-decks at the three corners. In the dip the latch stays tripped (a supply dip
-is not detected, because that would need a standing current), the core stops
-at tt and ss_cold, and the loop restarts by itself: Io is back within 2% in
-3.2, 3.7 and 1.8 us after the supply returns. After the 1 us enable pulse the
-latch re-arms and the wake repeats, with Io within 2% in 1.77, 4.22 and
-2.39 us.
+20 us with EN high, and EN low for 1 us after a wake. Both were run once in
+development decks at the three corners on the first cut. On the first cut, in
+the dip the latch stayed tripped (a supply dip is not detected, because that
+would need a standing current), the core stopped at tt and ss_cold, and the
+loop restarted by itself: Io was back within 2% in 3.2, 3.7 and 1.8 us after
+the supply returned. After the 1 us enable pulse the latch re-armed and the
+wake repeated, with Io within 2% in 1.77, 4.22 and 2.39 us.
 
+On the second cut the enable pulse was run again (a development deck with EN
+high at 1 us, low from 21 to 22 us and high again, on the extracted core and
+pair). The latch re-armed at every corner (its trip node at 0 V during the
+pulse), and Io was within 2% of its final value 6.46, 10.66 and 4.63 us
+after the second rise at tt, ss_cold and ff_hot, against 5.76, 7.99 and
+4.72 us for the first wake. The ss_cold figure is past the 10 us of the wake
+row, so a part that is enabled again within about a microsecond of being
+disabled can miss the wake time at the slow, cold corner. The cause was not
+analysed. The case is listed as open. The supply dip was not run on the
+second cut.
 
-The table gives two of the repairs that followed the review of the first
-cut. Figures are from ``signoff sim signoff/hurvane.toml BENCH`` at tt,
-ss_cold and ff_hot, in that order, with the input pair extracted from its
-layout and every other cell a schematic. The crossing is ff, 2.7 V, 125 C
-(``--corner ff_hot --at vdd=2.7``). The other process corners at 125 C
-were run from a development configuration with extra corners.
-=======
 4 Review of the first cut
 =========================
 
-The first cut's waveforms and cases run beside it showed the faults below.
-The start-up and the core loop's compensation were changed for them, and the
-change was reviewed before it was built by a reviewer who had only the
-specification and the plan with the change. Figures are from
-``signoff sim signoff/hurvane.toml BENCH`` at tt, ss_cold and ff_hot, in that
-order, on the schematic, with 400 fF on the amplifier's common source.
+The first cut's waveforms, and cases that no bench ran, were read at the
+three corners and showed the faults below. The start-up and the core loop's
+compensation were changed for them (section 5), and the change was reviewed
+before it was built. Unless a row names another run, results are from
+``signoff run signoff/hurvane.toml`` of 2026-12-25 (``make test``, the run that the README's results table gives) at tt, ss_cold and ff_hot,
+in that order, with the bandgap core and the amplifier's input pair
+extracted from their layouts and every other cell a schematic. The crossing
+is ff, 2.7 V, 125 C.
 
-4 Repairs after the first cut: OTA tail and estimated loads
-=====================================================
 .. list-table::
    :header-rows: 1
    :widths: 4 22 6 22 14 22
@@ -172,73 +179,264 @@ order, on the schematic, with 400 fF on the amplifier's common source.
      - The injection ran as a relaxation oscillation of 23 to 33 pulses, D1 and D2 were dragged to -0.3 V through the Miller capacitor, and a tenth-size injector moved no row.
      - fatal
      - vg is held by a PMOS diode and driven through MN3, so the Miller capacitor is off the injected line. DRIVE gets a charge shared from a precharged 0.8 pF capacitor, vg gets MNI's pulse, and the latch alone stops the injection.
-     - wake (inject_pulses, d1_min, inject_time, trip_delay), startup (startup_inject), the injector fault
-     - One pulse at every corner and at ff, 2.7 V, 125 C. D1 and D2 at least -0.054, -0.008 and -0.078 V (-0.066 V at the crossing). Injection 0.19, 0.28 and 0.18 us (0.32 us at the crossing), the trip within 10 ns of its end. Wake 5.88, 8.16 and 3.23 us (5.71 us at the crossing). A tenth-size MNI reads 3.5 uA against the 12 uA row at tt.
+     - wake (inject_pulses, d1_min, inject_time, trip_delay, and the 2.7 V rows at ff_hot), startup (startup_inject), the injector fault
+     - One injection at every corner, in each of 10 mismatch samples at ss_cold and ff_hot, and at the crossing. D1 and D2 no lower than -0.024, -0.003 and -0.042 V (-0.033 V at the crossing). Injection 0.19, 0.28 and 0.18 us, the trip 4, 1 and 8 ns after its end. Wake 5.76, 7.99 and 4.72 us, and 7.89 to 8.39 us and 4.69 to 4.83 us over the 10 samples at ss_cold and ff_hot. The tenth-size MNI gives 3.5 uA at tt against the 12 uA of startup_inject, and the run catches the planted fault there.
    * - C2
      - With EN tied high and a ramp of 20 ms or more at 125 C the latch came up tripped and the core stayed dead.
      - fatal
      - The latch's arm-side pull-up is 12 times the trip side's, so a quasi-static supply settles armed. The amplifier's bias floor also restarts a dead core.
-     - ramp with a 100 ms ramp
-     - At tt the latch trips at VDD 1.43, 1.40, 1.39 (after the power cycle) and 1.39 V on the 100 us, 1 ms and 100 ms ramps, and Io is 15.84 uA after each of the four rises; at ff_hot 1.43, 1.34 and 1.33 V, Io 18.33 uA after each. ss_cold was not run. The bench takes 12.1 minutes of CPU at tt and 11.6 at ff_hot.
+     - ramp, with a 100 ms ramp added to the 100 us, 1 ms and on-off-on runs
+     - The latch trips at VDD 1.43, 1.40, 1.39 and 1.39 V on the 100 us ramp, the 1 ms ramp, the rise after 10 ms off and the 100 ms ramp at tt (1.48, 1.45, 1.44 and 2.16 V at ss_cold, 1.43, 1.34, 1.34 and 1.33 V at ff_hot), and Io after every rise is the wake's Io, 15.84, 13.72 and 18.33 uA (startup_ramp). The bench takes about 12 minutes of CPU at a corner. Ramps of 1 us and 20 ms were not run.
    * - C3
      - Io followed the supply at +2.4 dB against 16 uA/V at 1 MHz.
      - serious
-     - vg is a diode node referenced to VDD with 3 pF to VDD. The plan's RC filter was tried first and could not hold the loop (design notes, 7.1).
-     - psrr (psrr_1mhz)
-     - -21.2, -21.1 and -21.3 dB at 1 MHz; -54.7, -53.9 and -53.0 dB at 10 kHz. Core loop 58.6, 56.3 and 60.9 degrees at 0.28, 0.25 and 0.27 MHz.
+     - vg is a diode node referenced to VDD with 3 pF to VDD. The plan's RC filter was tried first and could not hold the loop (design notes, section 11.1).
+     - psrr (psrr_1mhz), stab_core
+     - Io per volt of supply at 1 MHz -22.8, -21.7 and -23.9 dB against 16 uA/V (-66.0, -62.7 and -63.3 dB at 100 Hz, -57.3, -56.2 and -55.1 dB at 10 kHz). The worst point of the sweep is -13.8, -11.6 and -13.5 dB near 5, 4.5 and 6.3 MHz, above the row's frequency. Core loop 58.0, 55.5 and 60.4 deg at 0.28, 0.25 and 0.27 MHz.
    * - C4
-     - Io peaked at 6 times its final value at every wake.
+     - Io peaked at 6 times its final value at every wake, from the output cascodes' release.
      - serious
-     - Not built.
+     - The cascode gate rests at VSS with EN low (MP6's path opened by a switch), so the cascodes conduct from the first moment and the mirror wakes as a plain mirror.
      - wake (io_overshoot)
-     - 504, 649 and 370% (345% at the crossing). Listed as pending.
+     - Io overshoot 6.4, 18.5 and 4.1%, and at most 9.5% at the crossings of section 7. The ss_cold peak is TOP following the core's own overshoot after the trip (S4), not the mirror (design notes, section 11.8).
+   * - C5
+     - MPO in bias, the OTA's tail, is 50 mV in saturation at ss_cold and -38 mV at the crossing, because the OTA pair's n-well at VDD holds its common source high.
+     - serious
+     - Not fixed. The pair's n-well at its source met 100 mV at the three corners and the crossing, but its review (section 6) found, and simulation confirmed, that MPB then leaves saturation at fs, 125 C (-69 mV) and MPO still fails at sf and ss, 125 C with resistors low (-23 and +13 mV). The OTA is back at its first-cut form. The fix is a wider bias unit on vg (MP0, MPO and every copy 32/4 um instead of 4/4 um), which changes the start-up's charge and is not built.
+     - line at every corner, printing MPO's and MPB's margins beside the mirror's
+     - MPO's Vds - Vdsat at 2.7 V is 0.039, 0.050 and -0.038 V (the last is the crossing), and it misses 100 mV at four of the six crossings of section 7. Three attempts are recorded in the design notes (sections 10.1, 10.3 and 10.4). Listed as open.
    * - C6
      - Injector at 16 uA at ff, 2.7 V, 125 C and trip devices 73 mV over threshold at ss_cold, checked by a script outside the sign-off.
      - serious
-     - The startup bench measures the new injector and the trip device's margin at the final core current. The trip devices on D1 and D2 are gone, and the sense resistor is 0.73 MOhm.
+     - The startup bench measures the injector and the trip device's margin at the final core current, with rows. The trip devices on D1 and D2 are gone, and the sense resistor is 0.73 MOhm.
      - startup (startup_inject, startup_trip_margin, startup_inject_low_supply)
-     - MNI 35.0, 26.2 and 31.3 uA (15.8 uA at the crossing). MNS 0.66, 0.22 and 1.29 V over threshold.
-
-The review of the change found seven cases. Their status in this cut:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 40 40
-
-   * - #
-     - Case
-     - Status
-   * - 1
-     - The PMOS bypass of the load filter passes too little at ss, -40 C, 2.7 V.
-     - Fixed: a transmission gate, driven by the trip directly. Wake at ss_cold 8.16 us.
-   * - 2
-     - After a 1 us EN-low pulse the bypass stays open and the load is off at re-enable.
-     - Fixed by the same change: the bypass closes as soon as EN falls (the trip is reset). The 1 us pulse was not rerun.
-   * - 3
-     - The charge shared onto DRIVE tracks VDD, while MN3's gate voltage does not (up to 0.6 V off at ss, 125 C, 2.7 V and ff, -40 C, 3.6 V).
-     - Open. Those crossings were not run.
-   * - 4
-     - The trip is a threshold on the sense resistor, so it stops the injection at 33% of the final current when hot and near 90% when cold.
-     - Open. The margin row holds at every corner, but the stop point still moves with temperature.
-   * - 5
-     - The inner loop is unfiltered while the bypass is closed, and the filter pole spreads over 54 to 139 kHz.
-     - Partly: the bypass now opens at the trip. stab_core was not run with the bypass closed or at the R and C crossings.
-   * - 6
-     - Repairs 2 and 4 were not in the change.
-     - Repair 2 as above. Repair 4 open.
-   * - 7
-     - The core loop's 1 MHz and the wake's 3 us budgets are missed.
-     - Recorded: the loop crosses at 0.25 to 0.28 MHz and the wake is 3.2 to 8.2 us (wake_fast missed at tt, ss_cold and the crossing).
-
-   * - C5
-     - MPO in bias, the OTA's tail, is 50 mV in saturation at ss_cold and -38 mV at the crossing, because the OTA pair's n-well at VDD holds its common source high. The V-I loop gain at 10 Hz fell from 227 to 143.
-     - serious
-     - Not fixed. The pair's n-well at its source (48/4 um pair, 0.4 pF output capacitor) met 100 mV at the three corners and the crossing, but its review found, and simulation confirmed, that MPB then leaves saturation at fs, 125 C (-69 mV) and MPO still fails at sf and ss, 125 C with resistors low (-23 and +13 mV). The OTA is back at its first-cut form. The fix that the review asks is a wider bias unit on vg (MP0, MPO and every copy 32/4 um instead of 4/4 um) with the n-well at VDD.
-     - line at every corner (2.7, 3.3 and 3.6 V each), printing MPO's and MPB's margins beside the mirror's
-     - MPO's Vds - Vdsat at 2.7 V is 0.039, 0.050 and -0.038 V (the last is the crossing). With the 32/4 um bias unit in a development copy, MPO keeps at least 0.127 V and MPB 0.062 V at tt, ss_cold, ff_hot (2.7 V) and at fs, sf and ss at 125 C with resistors low, and line reads 0.040, 0.051 and 0.191%. Listed as open.
+     - MNI gives 35.0, 26.1 and 31.3 uA, and 15.8 uA at the crossing, inside the second cut's range of 12 to 80 uA, which keeps the injection within its 0.5 us. The crossing is under the plan's 20 to 50 uA, which was the first cut's injector budget. MNS sits 0.66, 0.22 and 1.29 V over its threshold at the final current (startup_trip_margin, at least 0.15 V).
    * - C7
      - No load for the amplifier pair's n-well on S, MNF's isolated p-well on TOP, or the string's generic poly, whose model has no capacitance.
      - minor
-     - The pair is drawn, and its extraction carries 474 fF from NW (tied to S) to substrate. TOP carries 130 fF for MNF's well. The string carries 5.12 pF of poly capacitance, distributed half to each end of every generic piece. MNF's estimate goes from TOP to VDD, where its deep n-well sits.
+     - The pair is drawn, and its extraction carries 474 fF from NW (tied to S) to substrate, so S keeps only its 20 fF wire estimate. TOP carries 130 fF to VDD for MNF's well. The string carries 5.12 pF of poly capacitance, half at each end of every generic piece. The estimates are ideal capacitors, so they do not follow the capacitor corners.
      - stab_vi and wake at every corner, with the loads
-     - With the loads on the schematic pair: vi_pm 55.6, 62.7 and 48.9 deg (61.8, 67.5 and 56.7 without them), wake 2.53, 4.93 and 2.67 us. With the extracted pair as well: vi_pm 55.7, 62.7 and 49.1 deg (50.7 at the crossing), wake 2.16, 5.38 and 2.88 us with MNF's estimate on VDD (2.64, 5.36 and 2.88 us, and 3.40 us at the crossing, with it on VSS). The estimates are ideal capacitors, so they do not follow the capacitor corners.
+     - vi_pm 55.8, 62.8 and 49.2 deg (50.7 deg at the crossing). The wake figures of C1 include the loads.
+   * - C8
+     - trim_step read 2.030% at sf at the default tolerance and 1.968% at reltol 1e-5.
+     - minor
+     - The trim bench runs at reltol 1e-5, as mc does.
+     - trim at every corner and at the crossings
+     - trim_step 1.968% at every corner and at every crossing of section 7.
+   * - C9
+     - With mismatch, 4 of 30 samples at ss_cold and at ff_hot ended 1.2 to 2.4% from 16 uA at 27 C.
+     - recorded
+     - None possible with four 2% bits (R4). A 30-sample trim run at ss_cold and ff_hot is the target ``make trim-mc`` (outside CI), and a 10-sample row io_trim_err_mc holds the trimmed error at every corner.
+     - ``make trim-mc``, io_trim_err_mc
+     - ``make trim-mc`` on 2026-12-25, second cut: 5 of 30 samples at ss_cold end 1.14 to 2.54% from 16 uA at 27 C and 3 of 30 at ff_hot 1.08 to 1.44%, against half a step (1%) for a part that the trim spans; every one of the 60 samples holds its trimmed error over temperature and supply within 2.59% (4% row). In the README's run io_trim_err_mc read 0.49 to 1.48% over 10 samples at tt, where it then ran alone; it now names all three corners.
+   * - C10
+     - The README said that shorting D1 to D2 kept D1 above VSS, which the waveform did not show.
+     - minor
+     - The equalizer is gone. The README's operation section was written from the second cut's wake waveform at tt, plotted from a development copy of the wake bench.
+     - the wake waveform at tt
+     - The README's operation section describes the second cut as the tt waveform shows it, with D1's dip to -0.024 V and the core's overshoot after the trip.
+
+5 Review of the change to the gate line and start-up
+====================================================
+
+The second cut's gate line and start-up were reviewed before they were
+built, by a reader who had only the specification and the plan with the
+change, working by hand and from single kit devices in ngspice. It found
+seven faults. Each is kept below with the answer to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by and result
+   * - S1
+     - A PMOS switch across the second-stage load's filter passes 66 nA at ss, -40 C, 2.7 V, so MPL is starved for about 2.3 us after the wake.
+     - serious
+     - The bypass is a transmission gate.
+     - wake at ss_cold: one injection and a 7.99 us wake at ss_cold.
+   * - S2
+     - After EN low for 1 us the bypass stays open and the load is off at re-enable, for up to 9 us at ss, -40 C with resistors high.
+     - serious
+     - The bypass closes as soon as EN falls, because the trip that opens it is reset by EN low.
+     - Not run: the 1 us EN pulse was not repeated on the second cut (section 3).
+   * - S3
+     - The charge shared onto DRIVE lands near VDD/2, while MN3's operating gate voltage does not follow VDD: 0.6 V low at ss, 125 C, 2.7 V and 0.56 V high at ff, -40 C, 3.6 V.
+     - serious
+     - Open. Neither case is a corner of the sign-off; the crossings of section 7 include ss at 3.6 V, -40 C and ff at 2.7 V, 125 C.
+     - Crossings, section 7.
+   * - S4
+     - The trip is a threshold on the sense resistor, so it stops the injection at about 33% of the final current when hot and near 90% when cold, and the injected charge does not alone set the wake.
+     - serious
+     - Open. The trip margin row holds at every corner, but the stop point still moves with temperature, and the core overshoots after the trip (Vbg 2.5 V at tt), which sets the remaining Io overshoot.
+     - startup, wake: the core current at the trip is 17.6, 16.6 and 12.7 uA against 5.0, 2.9 and 9.8 uA final, and Vbg reaches 2.5 V at tt.
+   * - S5
+     - The inner positive loop through the amplifier's bias is unfiltered while the bypass is closed, and the filter pole spreads over 54 to 139 kHz with the passives.
+     - serious
+     - Partly answered: the bypass opens at the trip. stab_core was not run with the bypass closed, nor at crossings of resistors and capacitors at both temperatures other than those of section 7.
+     - stab_core: 58.0, 55.5 and 60.4 deg with the filter in, and 51.8 deg at ss, 3.6 V, -40 C (section 7).
+   * - S6
+     - Repairs 2 and 4 of the first cut's review were not in the change.
+     - serious
+     - Both are built (C2 and C4 in section 4).
+     - ramp and wake, section 4.
+   * - S7
+     - The plan's budgets are missed: core loop UGB 0.25 to 0.28 MHz against 1 MHz, wake against 3 us.
+     - minor
+     - Recorded. Three attempts at the wake are in the design notes (section 11). The 3 us stretch row is missed.
+     - wake: 5.76, 7.99 and 4.72 us; wake_fast missed at every corner.
+
+6 Review of the change to the OTA's n-well
+==========================================
+
+Moving the OTA pair's n-well from VDD to its common source was reviewed
+before it was built, by a reader who had only the specification and the plan
+with the change, working by hand and from single kit devices in ngspice.
+Each fault below is kept with the answer to it and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by and result
+   * - O1
+     - With the well at the common source, gf must still reach Vbg + Vgs(MN_F), but IB falls by the body effect removed, so the output-side pair device MPB leaves saturation at fs: about -110 mV at 125 C, -54 mV at 27 C and -10 mV at -40 C by hand.
+     - fatal
+     - The change was built, found to fail, and taken back: the OTA keeps its n-well at VDD.
+     - Line in a development configuration with extra corners at 125 C: MPB -69 mV at fs with the well at IB.
+   * - O2
+     - At 2.7 V and 125 C the stack VDD - gf - Vdsat(MPB) - Vdsat(MPO) leaves 32 to 52 mV, so no well connection gives MPO 100 mV. MPO's Vdsat as a 4/4 unit is about 0.5 V at 3.9 uA.
+     - serious
+     - Not built. Every bias unit on vg at 32/4 um (MP0, MPO and the copies) lowers Vdsat to about 0.19 V. It adds gate area on vg, which the start-up's charge and the core loop must be sized for, so it is left for the next change to the bias.
+     - Development copy with 32/4 um units and the well at VDD: MPO at least 0.127 V and MPB at least 0.062 V at tt, ss_cold, ff_hot (2.7 V) and at fs, sf and ss at 125 C with resistors low. Listed as open (ota_tail_saturation).
+   * - O3
+     - The string's 3.7 to 6.6 pF of poly is charged through MN_F at wake, and the mirror copies that current into Io: +37% at typical capacitance and +53% at high, estimated from TOP's slope.
+     - serious
+     - The wake bench prints io_peak_pct with the string's load in place, held to 20% by a row.
+     - Wake with the string's 5.12 pF of estimated poly in 80 places: io_overshoot 6.4, 18.5 and 4.1%. The estimates are ideal capacitors and do not follow the capacitor corners.
+   * - O4
+     - MN_F's p-well estimate tied to VSS hides its coupling to the deep n-well at VDD, 0.63 to 0.94 uA per volt at 1 MHz.
+     - minor
+     - The 130 fF estimate goes from TOP to VDD.
+     - psrr at 1 MHz -22.8, -21.7 and -23.9 dB with the estimate in place.
+   * - O5
+     - The well's charge on IB slows the OTA at wake (1.22 us at ss_cold against 1 us).
+     - minor
+     - Moot, because the well stays at VDD.
+     - None needed.
+
+
+7 Crossings
+===========
+
+Each block's shortest bench was run once, outside CI, at six crossings of
+the specification's ranges by ``make crossings`` on 2026-12-25, on the second
+cut with the core and the input pair extracted. The corners are defined in
+``signoff/crossings/hurvane_crossings.toml``. The trim bench sets its own
+supply and temperature, so at a crossing only its process and passives
+differ. The supply and power-down figures at sf are from a rerun of those two
+benches after the fix in the design notes (section 12.1); the first run read
+a false operating point there.
+
+The figures at each crossing are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - ff, 2.7 V, 125 C
+     - ss, 3.6 V, -40 C
+     - sf, 3.3 V, 27 C
+     - fs, 3.3 V, 27 C
+     - ss, R and C low, 2.7 V, -40 C
+     - ff, R and C high, 3.6 V, 125 C
+   * - wake (us)
+     - 5.64
+     - 7.21
+     - 5.88
+     - 5.64
+     - 5.58
+     - 6.28
+   * - Io after wake (uA)
+     - 18.31
+     - 13.73
+     - 15.81
+     - 15.85
+     - 18.29
+     - 13.94
+   * - injection (us), trip after it (ns)
+     - 0.32, 7
+     - 0.14, 3
+     - 0.19, 5
+     - 0.19, 4
+     - 0.25, 1
+     - 0.20, 7
+   * - D1 and D2 lowest (V)
+     - -0.033
+     - -0.004
+     - -0.019
+     - -0.027
+     - -0.003
+     - -0.036
+   * - Io overshoot (%)
+     - 3.7
+     - 9.5
+     - 7.0
+     - 5.7
+     - 7.6
+     - 6.1
+   * - line (%)
+     - 0.083
+     - 0.045
+     - 0.047
+     - 0.102
+     - 0.049
+     - 0.058
+   * - MPO and MPB margin at 2.7 V (V)
+     - -0.038, 0.202
+     - 0.050, 0.248
+     - -0.025, 0.366
+     - 0.106, 0.092
+     - 0.007, 0.238
+     - 0.038, 0.220
+   * - supply current (uA)
+     - 81.8
+     - 37.6
+     - 53.1
+     - 52.9
+     - 47.5
+     - 67.0
+   * - power-down current (nA)
+     - 16.7
+     - 2.9
+     - 5.1
+     - 4.2
+     - 3.8
+     - 22.4
+   * - core and V-I phase margin (deg)
+     - 73.6, 50.7
+     - 51.8, 61.7
+     - 57.7, 55.6
+     - 58.0, 55.7
+     - 57.7, 58.2
+     - 60.6, 54.3
+   * - trimmed error, largest step, error at 27 C (%)
+     - 0.57, 1.968, 0.03
+     - 1.13, 1.968, 0.02
+     - 1.26, 1.968, 0.77
+     - 1.01, 1.968, 0.94
+     - 0.85, 1.968, 0.79
+     - 1.83, 1.968, 0.79
+
+Every row of the specification held at every crossing. The only miss is the
+OTA tail's margin of 100 mV (C5), at four of the six crossings, which stays
+open. The core loop's phase margin is lowest at ss, 3.6 V, -40 C (51.8 deg),
+and the V-I loop's at ff, 2.7 V, 125 C (50.7 deg).

@@ -3,9 +3,11 @@
 Hurvane is a fast-wake bandgap current reference for a SKY130 power-management
 chip. It sources 16 uA from IOUT, settles within 2% of its final value in
 under 10 us after EN rises, and draws nothing with EN low, so the chip can
-power it down between duty cycles. When enable rises, its start-up cell pulls
-the PTAT gate line down with a sized current pulse, stops once the core
-current is up and the error amplifier conducts, and then draws no current.
+power it down between duty cycles. When enable rises, its start-up cell
+shares a precharged charge onto the error amplifier's drive node and pulls
+the PTAT gate line down with one current pulse sized for that line's
+capacitance. The pulse ends when a copy of the core current passes its
+threshold, and the cell then draws no current.
 Every device is a g5v0d10v5 transistor, a pnp_05v5, or a kit resistor or
 capacitor of sky130A.
 
@@ -17,11 +19,12 @@ The signal path is shown below.
  EN ─► enbuf ─► en_i, enb_i ─────────────────────► power-down switches of every block
                     │
                     ▼
-                startup ── pulls vg down until the core current is up
-                    │      and the amplifier conducts (D1 or D2)
+                startup ── charge onto drive, one pulse on vg, until
+                    │      the core current copy passes its threshold
                     ▼
    ┌──────────────── bgloop ─────────────────┐
-   │  bias (MP0 + PTAT copies) ◄── vg ── amp  │◄── va, vb
+   │  amp ─► drive ─► MN3 ─► vg ◄── MPD diode │◄── va, vb
+   │  bias (MP0 + PTAT copies on vg)          │
    │        │ 10 uA                           │
    │        ▼                                 │
    │  core (Q1, 8 x Q2, R1, R2a, R2b) ─► vbg  │
@@ -36,35 +39,59 @@ The signal path is shown below.
 
 ## 2 Results
 
-The table gives every row of the specification as measured by
-`signoff run signoff/hurvane.toml` on 2026-12-25 (the landing that added this
-table), on the schematic netlists at each corner. No block is drawn yet, so no
-figure is from an extracted layout. The verdict of that run was SIGNOFF OPEN:
-the only failing item is on the pending list.
+The table gives every row of the specification, and the project's own rows,
+as measured by `make test` (`signoff run signoff/hurvane.toml`) on
+2026-12-25, the run of the landing that added the second cut's start-up. In
+every bench the bandgap core and the amplifier's input pair are simulated
+from their extracted layouts (capacitance only) and every other cell from its
+schematic with estimated wire loads; signoff prints such figures as
+"schematic", because not every cell is drawn. The verdict of that run was
+SIGNOFF OPEN: the only failing item, model_wake, is on the pending list. The
+io_noise figures are from `signoff sim` of the noise bench after a fix to it
+on the same day, because in that run the bench still named the drawn pair's
+devices and printed nothing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| vbg_drift (ppm/C) | ≤ 60 | 6.62 | 6.37 | 6.82 | met, schematic |
-| vbg_mismatch (sigma/mean, 30 samples) | ≤ 0.01 | 0.0070 | | | met, schematic |
-| io_trim_err (%) | ≤ 4 | 1.46 | 1.14 | 0.54 | met, schematic |
-| wake (us) | ≤ 10 | 2.07 | 5.00 | 2.73 | met, schematic |
-| line_reg (%) | ≤ 0.5 | 0.038 | 0.053 | 0.092 | met, schematic |
-| idd (uA) | ≤ 110 | 42.3 | | | met, schematic |
-| ipd (nA) | ≤ 200 | | | 18.3 | met, schematic |
-| trim_step (%) | ≤ 2 | 1.968 | 1.968 | 1.968 | met, schematic |
-| trim_span (%) | ≤ 1 | 0.960 | 0.012 | 0.022 | met, schematic |
-| io_typ (uA) | 15.52 to 16.48 | 15.84 | | | met, schematic |
-| io_corners (uA) | 12.8 to 19.2 | 15.84 | 13.72 | 18.33 | met, schematic |
-| core_pm (deg) | ≥ 45 | 87.0 | 81.2 | 95.2 | met, schematic |
-| vi_pm (deg) | ≥ 45 | 61.8 | 67.5 | 56.7 | met, schematic |
-| startup_ramp (uA) | 12.8 to 19.2 | 15.84 | 13.72 | 18.33 | met, schematic |
+| vbg_drift (ppm/C) | ≤ 60 | 7.17 | 6.81 | 6.68 | met |
+| vbg_mismatch (sigma/mean, 30 samples) | ≤ 0.01 | 0.0055 | | | met |
+| io_trim_err (%) | ≤ 4 | 1.46 | 1.13 | 0.57 | met |
+| wake (us) | ≤ 10 | 5.76 | 7.99 | 4.72 | met |
+| line_reg (%) | ≤ 0.5 | 0.030 | 0.046 | 0.083 | met |
+| idd (uA) | ≤ 110 | 53.0 | | | met |
+| ipd (nA) | ≤ 200 | | | 19.9 | met |
+| trim_step (%) | ≤ 2 | 1.968 | 1.968 | 1.968 | met |
+| trim_span (%) | ≤ 1 | 0.960 | 0.017 | 0.029 | met |
+| io_typ (uA) | 15.52 to 16.48 | 15.84 | | | met |
+| io_corners (uA) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
+| core_pm (deg) | ≥ 45 | 58.0 | 55.5 | 60.4 | met |
+| vi_pm (deg) | ≥ 45 | 55.8 | 62.8 | 49.2 | met |
+| startup_ramp (uA, after each of four rises) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
 | model_wake (%) | ≤ 20 | | | | not built, pending |
-| wake_fast (us), stretch | ≤ 3 | 2.07 | 5.00 | 2.73 | missed at ss_cold |
-| io_noise (pA/rtHz), stretch | ≤ 10 | 25.0 | 23.1 | 26.7 | missed, a .noise estimate |
+| wake_fast (us), stretch | ≤ 3 | 5.76 | 7.99 | 4.72 | missed |
+| io_noise (pA/rtHz), stretch | ≤ 10 | 24.8 | 22.8 | 26.6 | missed, a .noise estimate |
+
+The project's own rows hold the start-up and the mismatch, as follows.
+
+| Row | Limit | tt | ss_cold | ff_hot | ff, 2.7 V |
+|---|---|---|---|---|---|
+| inject_pulses | exactly 1 | 1 | 1 | 1 | 1 |
+| d1_min (V) | ≥ -0.1 | -0.024 | -0.003 | -0.042 | -0.033 |
+| inject_time (us) | ≤ 0.5 | 0.19 | 0.28 | 0.18 | |
+| trip_delay (us) | ≤ 0.5 | 0.004 | 0.001 | 0.008 | |
+| io_overshoot (%) | ≤ 20 | 6.4 | 18.5 | 4.1 | |
+| psrr_1mhz (dB against 16 uA/V) | ≤ -20 | -22.8 | -21.7 | -23.9 | |
+| startup_inject (uA) | 12 to 80 | 35.0 | 26.1 | 31.3 | 15.8 |
+| startup_trip_margin (V) | ≥ 0.15 | 0.66 | 0.22 | 1.29 | |
+| wake_mc (us, 10 samples) | ≤ 10 | | 7.89 to 8.39 | 4.69 to 4.83 | |
+| inject_pulses_mc (10 samples) | exactly 1 | | 1 | 1 | |
+| io_trim_err_mc (%, 10 samples) | ≤ 4 | 0.49 to 1.48 | | | |
 
 The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, resistors and
 capacitors high) and ff_hot (3.6 V, 125 C, resistors and capacitors low).
-Io at the corners is untrimmed, at code 0111.
+Io at the corners is untrimmed, at code 0111. io_trim_err_mc ran at tt alone
+in that run; it now names all three corners. The crossings, the 30-sample
+trim run and the recorded cases are in the design review.
 
 ## 3 Pins
 
@@ -87,8 +114,10 @@ below:
 |---|---|
 | `make` | types out the schematics, netlists them and wakes the whole circuit at tt, printing Io (`io_ua`) and the wake time (`t_settle_us`) |
 | `make test` | the measurement scripts' tests and `signoff run signoff/hurvane.toml`, then prints the pending list |
-| `make layout` | draws the bandgap core with Magic (`build/layout/core.gds`) |
+| `make layout` | draws the bandgap core and the amplifier's input pair with Magic (`build/layout/*.gds`) |
 | `make layout-png` | renders each drawn cell to `doc/CELL_layout.png` in the kit's KLayout colours |
+| `make crossings` | each block's shortest bench at six crossings of the specification's ranges, once, outside CI (`signoff/crossings/`) |
+| `make trim-mc` | the trim bench with 30 mismatch samples at ss_cold and ff_hot, outside CI |
 
 The project needs these tools on the PATH: `signoff`, xschem, ngspice, Magic,
 Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
@@ -102,35 +131,42 @@ failed is on the pending list `signoff/pending`, which `make test` prints.
 
 ## 5 Operation
 
-With EN low, vg is held at VDD, the amplifier's first-stage outputs D1 and D2
-and the OTA output are clamped to VSS, the mirror gates are at VDD, the trim
-switches are open and the start-up latch is armed. No path from VDD to VSS
-conducts.
-
 The error amplifier drives the gate of MN3 (node DRIVE), and MN3's drain
 is the gate line vg, held by a PMOS diode of two MP0 units with 3 pF to VDD.
 vg is therefore referenced to VDD, so Io does not follow the supply above the
 core loop's bandwidth. The amplifier's second-stage load takes its gate
 through a 4 MOhm, 0.5 pF filter, because the amplifier's bias comes from vg
 and would otherwise close a positive loop around MN3. A 2.3 MOhm string adds
-a floor to the amplifier's bias, so a dip of the core current cannot starve it.
+a floor to the amplifier's bias, so a dip of the core current cannot starve
+it. The OTA copies Vbg onto the top of the resistor string through the
+follower MN_F, and the wide-swing cascode mirror returns the follower's
+current as Io. Its cascodes are biased from a 1:16 sample of the mirror's own
+current. Trim code k closes the foot switch at tap k. The taps are spaced
+geometrically, so each code changes Io by 1.97%, and the typical part lies
+between codes 0111 and 1000.
 
-When EN rises, the start-up shares a capacitor precharged to VDD with DRIVE,
-which puts MN3 near its operating current, and MNI pulls vg down with a
-pulse sized for the capacitance on vg. A 1:5 copy of the core source senses
-the core current, and the latch trips when it passes its threshold. The trip
-ends the injection, turns the sense leg off, and closes the load's filter,
-which a transmission gate has shorted until then. D1 is lifted through the
-Miller capacitor and stays above VSS. The latch's arm-side pull-up is far
-stronger than its trip-side pull-up, so a supply that rises with EN tied high
-leaves it armed however slowly it rises.
+With EN low, vg and the mirror gate are held at VDD, the cascode gate, DRIVE,
+D1, D2 and the OTA output are clamped to VSS, the trim switches are open and
+the start-up latch is armed. No path from VDD to VSS conducts.
 
-The OTA copies Vbg onto the top of the resistor string through the follower
-MN_F, and the wide-swing cascode mirror returns the follower's current as Io.
-Its cascodes are biased from a 1:16 sample of the mirror's own current. Trim
-code k closes the foot switch at tap k; the taps are spaced geometrically, so
-each code changes Io by 1.97%, and the typical part lies between codes 0111
-and 1000.
+The wake at tt runs as follows (wake bench, plotted from a development copy
+that saves the inner nodes; times are from EN's rise). When EN rises, the start-up shares a capacitor
+precharged to VDD with DRIVE, which jumps to about 1.4 V and puts MN3 near its
+operating current, and MNI pulls vg from VDD to 1.55 V in 0.19 us, one pulse
+sized for the capacitance on vg. A 1:5 copy of the core source senses the
+core current, and the latch trips when it passes its threshold. The trip ends
+the injection, turns the sense leg off and opens the transmission gate that
+has shorted the load's filter. D1 is lifted through the Miller capacitor and
+goes no lower than 0.05 V below VSS at any corner. The core overshoots after
+the trip (Vbg reaches 2.5 V at 0.2 us), falls back to about 0.7 V near 2 us
+while the core loop recovers, and settles at 1.2 V. Because the cascodes
+already conduct, Io follows TOP from about 0.6 us: it dips to 9 uA at 2 us,
+peaks at 16.9 uA (6% over its final value) at 4.3 us, and is within 2% of
+15.84 uA from 5.8 us. The core loop's crossover near 0.27 MHz sets this time.
+
+The latch's arm-side pull-up is far stronger than its trip-side pull-up, so a
+supply that rises with EN tied high leaves it armed however slowly it rises,
+and the start-up then runs as the supply comes up.
 
 ## 6 Files
 
@@ -153,10 +189,14 @@ The project is laid out as follows.
 
 ## 7 Open items
 
-The model, the drawn amplifier pair and the datasheet are not built yet, and
-the trim's spare step is out of reach by analysis. Each is a row of `signoff/pending` with its reason. Of the stretch
-rows, the wake misses 3 us at ss_cold (5.00 us) and the .noise estimate of Io
-noise misses 10 pA/rtHz at every corner, mostly from the core's pnp flicker
+The model and the datasheet are not built yet, and the trim's spare step is
+out of reach by analysis. The OTA tail misses its 100 mV saturation margin at
+the fast, hot, low-supply corner and at three other crossings, a wake after
+EN low for only 1 us takes 10.66 us at ss_cold, and three faults found by the
+review of the start-up are still open. Each is a row of `signoff/pending`
+with its reason. Of the stretch rows, the wake misses 3 us at every corner
+(it is set by the core loop's 0.27 MHz crossover), and the .noise estimate of
+Io noise misses 10 pA/rtHz at every corner, mostly from the core's pnp flicker
 noise and the error amplifier.
 
 ## 8 Drawn core
@@ -189,3 +229,21 @@ The figures below are from `signoff run signoff/core.toml` and from
 A Q2 unit left off its emitter bus (`tests/faults/core_q2_off_bus.patch`) is
 the planted layout fault, and LVS fails on it.
 
+## 9 Drawn input pair
+
+The error amplifier's input pair is drawn by `layout/amp_pair.tcl` as one row
+of ten 20/15 um fingers, dummy, A B B A A B B A, dummy, in one n-well with a
+tap ring, and is simulated from its extracted layout in every run of
+`signoff/hurvane.toml`. Its extraction carries the n-well's 474 fF to
+substrate on NW, which the amplifier ties to S.
+
+![Amplifier input pair layout](doc/amp_pair_layout.png)
+
+The figures below are from `signoff run signoff/amp_pair.toml`.
+
+| Item | Result |
+|---|---|
+| size | 165.6 x 23.0 um (3,815 um2) |
+| DRC | no errors (KLayout deck and Magic's full rules) |
+| LVS | match |
+| offset sigma, 30 samples, extracted | 0.513 mV tt, 0.511 mV ss_cold, 0.516 mV ff_hot (row: at most 0.69 mV) |
