@@ -121,9 +121,13 @@ below:
 
 The project needs these tools on the PATH: `signoff`, xschem, ngspice, Magic,
 Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
-`PDK_ROOT`. Magic, Netgen and Icarus Verilog serve the drawn core and the
-model, which come later; `.ci/run` checks for every one of them. `.ci/run`
-runs the whole check from a clean clone with an empty home folder.
+`PDK_ROOT`. Magic draws the core and the input pair, Netgen serves their
+LVS, and Icarus Verilog will serve the model, which is not built yet;
+`.ci/run` checks for every one of them. `make layout-png` also needs
+KLayout's Python module (`$PYTHON_EXE`), and `make crossings` and
+`make trim-mc` are long runs outside CI. `.ci/run` runs the whole check from
+a clean clone with an empty home folder, then `signoff run` on each drawn
+cell's own configuration, and prints its time.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
