@@ -362,6 +362,16 @@ errs on the high side. The extracted pair carries this capacitance on NW,
 which bgamp ties to S, so the amplifier's estimated load on S keeps only
 the wire between the pair and the tail.
 
+8.3 The noise bench named the pair's devices
+--------------------------------------------
+
+With the pair simulated from its extraction, the noise bench stopped with an
+ngspice error at every corner, because it summed the pair's noise by the
+schematic's instance names, which the extraction renumbers (``make test``
+printed no io_noise figure). The pair's share now stays in the rest, as the
+core's pnp share does (7.3), and the bench reads 24.8, 22.8 and 26.6 pA/rtHz
+(noise at tt, ss_cold and ff_hot).
+
 9 Estimated loads
 =================
 
