@@ -102,6 +102,8 @@ foreach {x1 y1 x2 y2} [list \
         $ring_left $ring_bottom $ring_right [expr {-$ring_y}] \
         $ring_left $ring_y $ring_right $ring_top] {
     rect mvnsubdiff $x1 $y1 $x2 $y2
+    rect locali     $x1 $y1 $x2 $y2
+    rect metal1     $x1 $y1 $x2 $y2
 }
 foreach {x1 y1 x2 y2} [list \
         [expr {$ring_left - $ring_width + $inset}] [expr {$ring_bottom + 0.12}] \
@@ -114,14 +116,6 @@ foreach {x1 y1 x2 y2} [list \
         [expr {$ring_right - 0.2}] [expr {$ring_top - $inset}]] {
     rect mvnsubdiffcont $x1 $y1 $x2 $y2
     rect viali          $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} [list \
-        [expr {$ring_left - $ring_width}] $ring_bottom $ring_left $ring_top \
-        $ring_right $ring_bottom [expr {$ring_right + $ring_width}] $ring_top \
-        $ring_left $ring_bottom $ring_right [expr {-$ring_y}] \
-        $ring_left $ring_y $ring_right $ring_top] {
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
 }
 
 # Dummies tied to the well: both strips, and the gate to the ring
