@@ -93,7 +93,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 520 800 0 0 {name=RS1 W=0.35 L=50 model=res_xh
 C {lab_pin.sym} 520 770 0 0 {name=l51 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 520 830 0 0 {name=l52 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 500 800 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {0.73 MOhm with RS2, MNS 0.15 V over threshold at the final current, slow and cold} 480 845 0 0 0.18 0.18 {}
+T {0.73 MOhm with RS2, MNS 0.22 V over threshold at the final current, slow and cold} 480 845 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 780 800 0 0 {name=RS2 W=0.35 L=50 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 770 0 0 {name=l54 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 780 830 0 0 {name=l55 sig_type=std_logic lab=VSS}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 540 1430 0 1 {name=l89 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 500 1400 0 0 {name=l90 sig_type=std_logic lab=tripped_b}
 C {lab_pin.sym} 540 1370 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1400 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {drives the amplifier's 4 MOhm delay line} 480 1445 0 0 0.18 0.18 {}
+T {drives the load filter's bypass gates} 480 1445 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1400 0 0 {name=MNT2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 1 {name=l93 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 760 1400 0 0 {name=l94 sig_type=std_logic lab=tripped_b}
