@@ -266,7 +266,10 @@ the wake took 3.6 us at tt and 4.4 us at ff_hot, inside the 10 us row, because
 the sense-gated injector holds the core near its target whatever its
 strength. No locked row moves with that fault, so the start-up has its own
 test (tests/startup_injector.tcl), which holds the injector to its 20 to
-50 uA budget at every corner and reads 35.0, 26.2 and 31.3 uA.
+50 uA budget at every corner and reads 35.0, 26.2 and 31.3 uA. In the
+second cut that script is gone: the start-up bench measures the injector in
+the sign-off run, and the tenth-size injector fails its startup_inject row
+(3.5 uA against 12 uA at tt).
 
 6.4 xhigh substrate terminals on the string
 -------------------------------------------
@@ -587,3 +590,15 @@ false solution of note 4.1.1, with T15 at 60 V and TOP at 5 V (a development
 deck of that operating point). The wake bench, which nodesets the taps, was
 not affected. Both benches now steer the taps and TOP to VSS for that
 operating point, as the ramp bench does, and read 53.1 uA and 5.1 nA at sf.
+
+12.2 A wake after a 1 us EN-low pulse misses 10 us at ss_cold
+--------------------------------------------------------------
+
+With EN high at 1 us, low from 21 to 22 us and high again (a development
+deck, extracted core and pair), the latch re-armed at every corner, but Io
+took 10.66 us at ss_cold to come within 2% after the second rise, against
+7.99 us for the first wake (6.46 and 4.63 us at tt and ff_hot). The review
+of the start-up change had warned that a short EN-low pulse leaves nodes of
+the amplifier and the start-up short of their power-down state (S2). The
+cause was not analysed and no fix is built. The case is listed as open.
+
