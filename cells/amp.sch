@@ -186,19 +186,25 @@ C {lab_pin.sym} 1320 1570 0 1 {name=l113 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1280 1600 0 0 {name=l114 sig_type=std_logic lab=ENB_I}
 C {lab_pin.sym} 1320 1630 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 1600 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {Wire loads} -40 1710 0 0 0.4 0.4 {}
-C {capa.sym} 0 1800 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 0 1770 0 0 {name=l117 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 0 1830 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 260 1800 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 260 1770 0 0 {name=l119 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 260 1830 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {capa.sym} 520 1800 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} 520 1770 0 0 {name=l121 sig_type=std_logic lab=S}
-C {lab_pin.sym} 520 1830 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {capa.sym} 780 1800 0 0 {name=CW4 m=1 value=50f}
-C {lab_pin.sym} 780 1770 0 0 {name=l123 sig_type=std_logic lab=DRIVE}
-C {lab_pin.sym} 780 1830 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {capa.sym} 1040 1800 0 0 {name=CW5 m=1 value=20f}
-C {lab_pin.sym} 1040 1770 0 0 {name=l125 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1040 1830 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MNDS W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l117 sig_type=std_logic lab=S}
+C {lab_pin.sym} -20 1800 0 0 {name=l118 sig_type=std_logic lab=ENB_I}
+C {lab_pin.sym} 20 1830 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1800 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {S and the pair's n-well start from VSS at every wake} -40 1845 0 0 0.18 0.18 {}
+T {Wire loads} -40 1910 0 0 0.4 0.4 {}
+C {capa.sym} 0 2000 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} 0 1970 0 0 {name=l121 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 0 2030 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {capa.sym} 260 2000 0 0 {name=CW2 m=1 value=20f}
+C {lab_pin.sym} 260 1970 0 0 {name=l123 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 260 2030 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {capa.sym} 520 2000 0 0 {name=CW3 m=1 value=20f}
+C {lab_pin.sym} 520 1970 0 0 {name=l125 sig_type=std_logic lab=S}
+C {lab_pin.sym} 520 2030 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {capa.sym} 780 2000 0 0 {name=CW4 m=1 value=50f}
+C {lab_pin.sym} 780 1970 0 0 {name=l127 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 780 2030 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {capa.sym} 1040 2000 0 0 {name=CW5 m=1 value=20f}
+C {lab_pin.sym} 1040 1970 0 0 {name=l129 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1040 2030 0 0 {name=l130 sig_type=std_logic lab=VSS}

@@ -459,7 +459,23 @@ tt, ss_cold, ff_hot and fs, sf and ss at 125 C with resistors low, and line
 read 0.040, 0.051 and 0.191% at tt, ss_cold and ff_hot. The OTA is back at
 its first-cut form, and the wider unit, which also adds gate area on vg for
 the start-up to charge, is left to the bias cell.
-=======
+10.4 Wider bias units trade the OTA tail's margin for supply rejection
+----------------------------------------------------------------------
+
+With the second cut's gate line in place, every unit on vg (MP0, the two
+gate-line diodes, MPA, MPO and the start-up's sense copy) was widened from
+4/4 to 32/4 um in a development copy, as the review of the OTA change asked.
+MPO's margin at 2.7 V rose to 0.221, 0.166 and 0.264 V (tt, ss_cold, ff_hot,
+line), with MPB at 0.229, 0.248 and 0.202 V, and the wake rows held (wake
+5.33, 7.41 and 4.45 us; overshoot 3.8, 14.9 and 2.7%). Io per volt of supply
+at 1 MHz fell from -21.2 to -15.1 dB at tt and to -14.4 dB at ss_cold
+(psrr), with vg's capacitor at 3 pF, and to -12.5 dB at ss_cold with it at
+1 pF. A unit at an eighth of the overdrive has about 2.8 times the
+transconductance, so the same residual ripple on vg moves 2.8 times the
+current. The change is not built. This is the third recorded attempt at
+MPO's margin, after the two well connections of 10.1 and 10.3. A tail for the
+OTA from a local low-overdrive mirror would leave vg's units as they are, and
+is a change to the plan that has not been reviewed.
 
 11 Gate line and start-up, second cut
 =====================================
@@ -559,24 +575,6 @@ the transmission-gate bypass that the review asked for, tt read 5.88 us and
 ss_cold 8.16 us. The limit is the core loop's crossover of 0.25 to 0.28 MHz
 and the core's overshoot after the trip (review of the change, S4 and S7).
 
-10.4 Wider bias units trade the OTA tail's margin for supply rejection
-----------------------------------------------------------------------
-
-With the second cut's gate line in place, every unit on vg (MP0, the two
-gate-line diodes, MPA, MPO and the start-up's sense copy) was widened from
-4/4 to 32/4 um in a development copy, as the review of the OTA change asked.
-MPO's margin at 2.7 V rose to 0.221, 0.166 and 0.264 V (tt, ss_cold, ff_hot,
-line), with MPB at 0.229, 0.248 and 0.202 V, and the wake rows held (wake
-5.33, 7.41 and 4.45 us; overshoot 3.8, 14.9 and 2.7%). Io per volt of supply
-at 1 MHz fell from -21.2 to -15.1 dB at tt and to -14.4 dB at ss_cold
-(psrr), with vg's capacitor at 3 pF, and to -12.5 dB at ss_cold with it at
-1 pF. A unit at an eighth of the overdrive has about 2.8 times the
-transconductance, so the same residual ripple on vg moves 2.8 times the
-current. The change is not built. This is the third recorded attempt at
-MPO's margin, after the two well connections of 10.1 and 10.3. A tail for the
-OTA from a local low-overdrive mirror would leave vg's units as they are, and
-is a change to the plan that has not been reviewed.
-
 12 Crossings
 ============
 
@@ -591,14 +589,34 @@ deck of that operating point). The wake bench, which nodesets the taps, was
 not affected. Both benches now steer the taps and TOP to VSS for that
 operating point, as the ramp bench does, and read 53.1 uA and 5.1 nA at sf.
 
-12.2 A wake after a 1 us EN-low pulse misses 10 us at ss_cold
+12.2 A wake after a 1 us EN-low pulse missed 10 us at ss_cold
 --------------------------------------------------------------
 
 With EN high at 1 us, low from 21 to 22 us and high again (a development
 deck, extracted core and pair), the latch re-armed at every corner, but Io
 took 10.66 us at ss_cold to come within 2% after the second rise, against
-7.99 us for the first wake (6.46 and 4.63 us at tt and ff_hot). The review
-of the start-up change had warned that a short EN-low pulse leaves nodes of
-the amplifier and the start-up short of their power-down state (S2). The
-cause was not analysed and no fix is built. The case is listed as open.
+7.99 us for the first wake (6.46 and 4.63 us at tt and ff_hot). Read side by
+side, the two wakes matched through the injection and the core's overshoot
+to Vbg 2.46 V at 0.3 us, and parted at about 0.5 us, when D2 rose 1 us
+earlier in the second wake and the second stage pulled DRIVE to 0.47 V. The
+core current then fell to 0.03 uA and took until 8 us to recover. The
+amplifier's common source S, which carries the drawn pair's n-well, had no
+power-down path and discharged only through the pair's leakage: it stood at
+1.61 V after 1 us of EN low and 1.37 V after 5 us (a second deck, 10.6 us
+wake), against 0.54 V in the power-down operating point that the wake bench
+starts from. The pair therefore conducted from the first moment of the second
+wake. S is now pulled to VSS by a 1/0.5 um NMOS with EN low, so every wake
+starts from the same state. The first wake at ss_cold went from 7.99 to
+8.69 us, and the mismatch samples there from 8.39 to at most 9.15 us (wake,
+``signoff sim``), while the second wake reads 8.23 us (rewake). S at VSS is
+not the fastest start: with S at 0.54 V the first wake was 0.7 us faster,
+but that value is reached only after a long power-down, so it cannot be
+relied on.
 
+12.3 Io pulse when EN falls
+---------------------------
+
+When EN falls, Io rises to 36.4, 26.7 and 42.0 uA at tt, ss_cold and ff_hot
+for 8 to 32 ns before it decays to zero (rewake, its waveform read at the
+pulse at 2 us). No row holds Io at disable, and the cause has not been
+analysed. The case is listed as open.

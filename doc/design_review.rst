@@ -147,11 +147,18 @@ high at 1 us, low from 21 to 22 us and high again, on the extracted core and
 pair). The latch re-armed at every corner (its trip node at 0 V during the
 pulse), and Io was within 2% of its final value 6.46, 10.66 and 4.63 us
 after the second rise at tt, ss_cold and ff_hot, against 5.76, 7.99 and
-4.72 us for the first wake. The ss_cold figure is past the 10 us of the wake
-row, so a part that is enabled again within about a microsecond of being
-disabled can miss the wake time at the slow, cold corner. The cause was not
-analysed. The case is listed as open. The supply dip was not run on the
-second cut.
+4.72 us for the first wake. The amplifier's common source S, with the
+drawn pair's n-well on it, had no power-down switch and was still at 1.61 V
+after the microsecond low (0.54 V in the power-down operating point that
+the wake bench starts from), so the pair conducted from the first moment of
+the second wake and the core fell further after its overshoot (design notes,
+section 12.2). S is now pulled to VSS with EN low, and the case is the
+rewake bench, which starts from the woken operating point, holds EN low from
+2 to 3 us, and holds the second wake to the wake row's 10 us (a project row)
+with exactly one injection. It reads 5.54, 8.23 and 4.43 us (``signoff sim``
+of rewake, 2026-12-25), and 10.64 us at ss_cold with the switch removed from
+the netlist. The first wake at ss_cold became 0.7 us slower with S starting
+from VSS (8.69 us, section 5). The supply dip was not run on the second cut.
 
 4 Review of the first cut
 =========================
@@ -180,7 +187,7 @@ is ff, 2.7 V, 125 C.
      - fatal
      - vg is held by a PMOS diode and driven through MN3, so the Miller capacitor is off the injected line. DRIVE gets a charge shared from a precharged 0.8 pF capacitor, vg gets MNI's pulse, and the latch alone stops the injection.
      - wake (inject_pulses, d1_min, inject_time, trip_delay, and the 2.7 V rows at ff_hot), startup (startup_inject), the injector fault
-     - One injection at every corner, in each of 10 mismatch samples at ss_cold and ff_hot, and at the crossing. D1 and D2 no lower than -0.024, -0.003 and -0.042 V (-0.033 V at the crossing). Injection 0.19, 0.28 and 0.18 us, the trip 4, 1 and 8 ns after its end. Wake 5.76, 7.99 and 4.72 us, and 7.89 to 8.39 us and 4.69 to 4.83 us over the 10 samples at ss_cold and ff_hot. The tenth-size MNI gives 3.5 uA at tt against the 12 uA of startup_inject, and the run catches the planted fault there.
+     - One injection at every corner, in each of 10 mismatch samples at ss_cold and ff_hot, and at the crossing. D1 and D2 no lower than -0.004, -0.003 and -0.039 V (-0.031 V at the crossing). Injection 0.19, 0.29 and 0.18 us, the trip 5, 1 and 8 ns after its end. Wake 5.85, 8.69 and 4.71 us, and 8.46 to 9.15 us and 4.66 to 4.78 us over the 10 samples at ss_cold and ff_hot (``signoff sim`` of wake, 2026-12-25, with S pulled to VSS in power-down). The tenth-size MNI gives 3.5 uA at tt against the 12 uA of startup_inject, and the run catches the planted fault there.
    * - C2
      - With EN tied high and a ramp of 20 ms or more at 125 C the latch came up tripped and the core stayed dead.
      - fatal
@@ -198,11 +205,11 @@ is ff, 2.7 V, 125 C.
      - serious
      - The cascode gate rests at VSS with EN low (MP6's path opened by a switch), so the cascodes conduct from the first moment and the mirror wakes as a plain mirror.
      - wake (io_overshoot)
-     - Io overshoot 6.4, 18.5 and 4.1%, and at most 9.5% at the crossings of section 7. The ss_cold peak is TOP following the core's own overshoot after the trip (S4), not the mirror (design notes, section 11.8).
+     - Io overshoot 5.4, 19.2 and 4.1% (``signoff sim`` of wake, 2026-12-25), and at most 9.5% at the crossings of section 7, which ran before S got its power-down switch. The ss_cold peak is TOP following the core's own overshoot after the trip (S4), not the mirror (design notes, section 11.8).
    * - C5
      - MPO in bias, the OTA's tail, is 50 mV in saturation at ss_cold and -38 mV at the crossing, because the OTA pair's n-well at VDD holds its common source high.
      - serious
-     - Not fixed. The pair's n-well at its source met 100 mV at the three corners and the crossing, but its review (section 6) found, and simulation confirmed, that MPB then leaves saturation at fs, 125 C (-69 mV) and MPO still fails at sf and ss, 125 C with resistors low (-23 and +13 mV). The OTA is back at its first-cut form. The fix is a wider bias unit on vg (MP0, MPO and every copy 32/4 um instead of 4/4 um), which changes the start-up's charge and is not built.
+     - Not fixed. The pair's n-well at its source met 100 mV at the three corners and the crossing, but its review (section 6) found, and simulation confirmed, that MPB then leaves saturation at fs, 125 C (-69 mV) and MPO still fails at sf and ss, 125 C with resistors low (-23 and +13 mV). The OTA is back at its first-cut form. A wider bias unit on vg (MP0, MPO and every copy 32/4 um instead of 4/4 um) meets the margin but takes Io per volt of supply at 1 MHz to -14.4 dB at ss_cold, past the psrr row (design notes, section 10.4), so it is not built either. These are three recorded attempts.
      - line at every corner, printing MPO's and MPB's margins beside the mirror's
      - MPO's Vds - Vdsat at 2.7 V is 0.039, 0.050 and -0.038 V (the last is the crossing), and it misses 100 mV at four of the six crossings of section 7. Three attempts are recorded in the design notes (sections 10.1, 10.3 and 10.4). Listed as open.
    * - C6
@@ -257,12 +264,12 @@ seven faults. Each is kept below with the answer to it.
      - A PMOS switch across the second-stage load's filter passes 66 nA at ss, -40 C, 2.7 V, so MPL is starved for about 2.3 us after the wake.
      - serious
      - The bypass is a transmission gate.
-     - wake at ss_cold: one injection and a 7.99 us wake at ss_cold.
+     - wake at ss_cold: one injection and an 8.69 us wake at ss_cold.
    * - S2
      - After EN low for 1 us the bypass stays open and the load is off at re-enable, for up to 9 us at ss, -40 C with resistors high.
      - serious
      - The bypass closes as soon as EN falls, because the trip that opens it is reset by EN low.
-     - Not run: the 1 us EN pulse was not repeated on the second cut (section 3).
+     - rewake (section 3): the latch re-arms and the second wake takes 5.54, 8.23 and 4.43 us. The slow second wake at ss_cold came from the amplifier's common source, not from the bypass.
    * - S3
      - The charge shared onto DRIVE lands near VDD/2, while MN3's operating gate voltage does not follow VDD: 0.6 V low at ss, 125 C, 2.7 V and 0.56 V high at ff, -40 C, 3.6 V.
      - serious
@@ -287,7 +294,7 @@ seven faults. Each is kept below with the answer to it.
      - The plan's budgets are missed: core loop UGB 0.25 to 0.28 MHz against 1 MHz, wake against 3 us.
      - minor
      - Recorded. Three attempts at the wake are in the design notes (section 11). The 3 us stretch row is missed.
-     - wake: 5.76, 7.99 and 4.72 us; wake_fast missed at every corner.
+     - wake: 5.85, 8.69 and 4.71 us; wake_fast missed at every corner.
 
 6 Review of the change to the OTA's n-well
 ==========================================
@@ -320,7 +327,7 @@ Each fault below is kept with the answer to it and the run that covers it.
      - The string's 3.7 to 6.6 pF of poly is charged through MN_F at wake, and the mirror copies that current into Io: +37% at typical capacitance and +53% at high, estimated from TOP's slope.
      - serious
      - The wake bench prints io_peak_pct with the string's load in place, held to 20% by a row.
-     - Wake with the string's 5.12 pF of estimated poly in 80 places: io_overshoot 6.4, 18.5 and 4.1%. The estimates are ideal capacitors and do not follow the capacitor corners.
+     - Wake with the string's 5.12 pF of estimated poly in 80 places: io_overshoot 5.4, 19.2 and 4.1%. The estimates are ideal capacitors and do not follow the capacitor corners.
    * - O4
      - MN_F's p-well estimate tied to VSS hides its coupling to the deep n-well at VDD, 0.63 to 0.94 uA per volt at 1 MHz.
      - minor
@@ -343,7 +350,9 @@ cut with the core and the input pair extracted. The corners are defined in
 supply and temperature, so at a crossing only its process and passives
 differ. The supply and power-down figures at sf are from a rerun of those two
 benches after the fix in the design notes (section 12.1); the first run read
-a false operating point there.
+a false operating point there. The crossings ran before the amplifier's
+common source got its power-down switch (section 3), and were not run again
+after it.
 
 The figures at each crossing are listed in the following table.
 

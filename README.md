@@ -49,14 +49,17 @@ schematic with estimated wire loads; signoff prints such figures as
 SIGNOFF OPEN: the only failing item, model_wake, is on the pending list. The
 io_noise figures are from `signoff sim` of the noise bench after a fix to it
 on the same day, because in that run the bench still named the drawn pair's
-devices and printed nothing.
+devices and printed nothing. The wake-bench rows (wake, wake_fast and the
+start-up rows below) and the rewake rows are from `signoff sim` of those
+benches later that day, after the amplifier's common source got its
+power-down switch.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | vbg_drift (ppm/C) | ≤ 60 | 7.17 | 6.81 | 6.68 | met |
 | vbg_mismatch (sigma/mean, 30 samples) | ≤ 0.01 | 0.0055 | | | met |
 | io_trim_err (%) | ≤ 4 | 1.46 | 1.13 | 0.57 | met |
-| wake (us) | ≤ 10 | 5.76 | 7.99 | 4.72 | met |
+| wake (us) | ≤ 10 | 5.85 | 8.69 | 4.71 | met |
 | line_reg (%) | ≤ 0.5 | 0.030 | 0.046 | 0.083 | met |
 | idd (uA) | ≤ 110 | 53.0 | | | met |
 | ipd (nA) | ≤ 200 | | | 19.9 | met |
@@ -68,7 +71,7 @@ devices and printed nothing.
 | vi_pm (deg) | ≥ 45 | 55.8 | 62.8 | 49.2 | met |
 | startup_ramp (uA, after each of four rises) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
 | model_wake (%) | ≤ 20 | | | | not built, pending |
-| wake_fast (us), stretch | ≤ 3 | 5.76 | 7.99 | 4.72 | missed |
+| wake_fast (us), stretch | ≤ 3 | 5.85 | 8.69 | 4.71 | missed |
 | io_noise (pA/rtHz), stretch | ≤ 10 | 24.8 | 22.8 | 26.6 | missed, a .noise estimate |
 
 The project's own rows hold the start-up and the mismatch, as follows.
@@ -76,14 +79,16 @@ The project's own rows hold the start-up and the mismatch, as follows.
 | Row | Limit | tt | ss_cold | ff_hot | ff, 2.7 V |
 |---|---|---|---|---|---|
 | inject_pulses | exactly 1 | 1 | 1 | 1 | 1 |
-| d1_min (V) | ≥ -0.1 | -0.024 | -0.003 | -0.042 | -0.033 |
-| inject_time (us) | ≤ 0.5 | 0.19 | 0.28 | 0.18 | |
-| trip_delay (us) | ≤ 0.5 | 0.004 | 0.001 | 0.008 | |
-| io_overshoot (%) | ≤ 20 | 6.4 | 18.5 | 4.1 | |
+| d1_min (V) | ≥ -0.1 | -0.004 | -0.003 | -0.039 | -0.031 |
+| inject_time (us) | ≤ 0.5 | 0.19 | 0.29 | 0.18 | |
+| trip_delay (us) | ≤ 0.5 | 0.005 | 0.001 | 0.008 | |
+| io_overshoot (%) | ≤ 20 | 5.4 | 19.2 | 4.1 | |
+| rewake (us, after 1 us of EN low) | ≤ 10 | 5.54 | 8.23 | 4.43 | |
+| rewake_pulses | exactly 1 | 1 | 1 | 1 | |
 | psrr_1mhz (dB against 16 uA/V) | ≤ -20 | -22.8 | -21.7 | -23.9 | |
 | startup_inject (uA) | 12 to 80 | 35.0 | 26.1 | 31.3 | 15.8 |
 | startup_trip_margin (V) | ≥ 0.15 | 0.66 | 0.22 | 1.29 | |
-| wake_mc (us, 10 samples) | ≤ 10 | | 7.89 to 8.39 | 4.69 to 4.83 | |
+| wake_mc (us, 10 samples) | ≤ 10 | | 8.46 to 9.15 | 4.66 to 4.78 | |
 | inject_pulses_mc (10 samples) | exactly 1 | | 1 | 1 | |
 | io_trim_err_mc (%, 10 samples) | ≤ 4 | 0.49 to 1.48 | | | |
 
@@ -162,11 +167,13 @@ core current, and the latch trips when it passes its threshold. The trip ends
 the injection, turns the sense leg off and opens the transmission gate that
 has shorted the load's filter. D1 is lifted through the Miller capacitor and
 goes no lower than 0.05 V below VSS at any corner. The core overshoots after
-the trip (Vbg reaches 2.5 V at 0.2 us), falls back to about 0.7 V near 2 us
-while the core loop recovers, and settles at 1.2 V. Because the cascodes
-already conduct, Io follows TOP from about 0.6 us: it dips to 9 uA at 2 us,
-peaks at 16.9 uA (6% over its final value) at 4.3 us, and is within 2% of
-15.84 uA from 5.8 us. The core loop's crossover near 0.27 MHz sets this time.
+the trip (Vbg reaches 2.53 V at 0.21 us), falls back to about 0.75 V near
+2.2 us while the core loop recovers, and settles at 1.2 V. Io stays near zero
+until 0.57 us, when the output path turns on and Io steps to about 12 uA; from
+there it follows TOP: it dips to 9.7 uA at 2.2 us, peaks at 16.7 uA (5.4% over
+its final value) at 4.5 us, and is within 2% of 15.84 uA from 5.86 us
+(development copy of the wake bench at tt, 2026-12-25, with the amplifier's
+common source pulled to VSS in power-down). The core loop's crossover near 0.27 MHz sets this time.
 
 The latch's arm-side pull-up is far stronger than its trip-side pull-up, so a
 supply that rises with EN tied high leaves it armed however slowly it rises,
@@ -195,9 +202,9 @@ The project is laid out as follows.
 
 The model and the datasheet are not built yet, and the trim's spare step is
 out of reach by analysis. The OTA tail misses its 100 mV saturation margin at
-the fast, hot, low-supply corner and at three other crossings, a wake after
-EN low for only 1 us takes 10.66 us at ss_cold, and three faults found by the
-review of the start-up are still open. Each is a row of `signoff/pending`
+the fast, hot, low-supply corner and at three other crossings, Io pulses to
+about twice its value for a few tens of nanoseconds when EN falls, and three
+faults found by the review of the start-up are still open. Each is a row of `signoff/pending`
 with its reason. Of the stretch rows, the wake misses 3 us at every corner
 (it is set by the core loop's 0.27 MHz crossover), and the .noise estimate of
 Io noise misses 10 pA/rtHz at every corner, mostly from the core's pnp flicker
