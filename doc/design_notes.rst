@@ -618,5 +618,20 @@ relied on.
 
 When EN falls, Io rises to 36.4, 26.7 and 42.0 uA at tt, ss_cold and ff_hot
 for 8 to 32 ns before it decays to zero (rewake, its waveform read at the
-pulse at 2 us). No row holds Io at disable, and the cause has not been
-analysed. The case is listed as open.
+pulse at 2 us). No row holds Io at disable.
+
+A development copy of the rewake bench that saves the output mirror's nodes
+(ff_hot, 2026-12-25) shows the cause. ENB_I rises within 8 ns of EN's fall, and MNS2
+pulls the cascode gate GC from 2.16 V to 0.1 V in about 40 ns. The cascode
+MP4 then turns fully on, and the charge held on S2, the node between MP2 and
+MP4, runs out through IOUT as S2 falls towards the load's voltage. GM, the
+mirror gate, moves by less than 70 mV in that time, so MP2 itself does not
+carry the pulse. Io is more than 5% above its value before the fall from 10.7 to
+47 ns after EN falls, and the extra charge delivered is 0.52 pC.
+
+The clamp on GC is there so that the cascodes conduct from the first moment
+of the next wake (design review of the first cut, repair 4). A weaker clamp
+would spread the same charge over a longer time, but GC carries several
+picofarads of cascode gate, so GC might not reach VSS within a 1 us EN-low
+pulse, and the wake spike of the first cut would return on the rewake. No
+fix has been tried. The case stays listed as open.
