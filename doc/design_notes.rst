@@ -624,7 +624,7 @@ A development copy of the rewake bench that saves the output mirror's nodes
 (ff_hot, 2026-12-25) shows the cause. ENB_I rises within 8 ns of EN's fall, and MNS2
 pulls the cascode gate GC from 2.16 V to 0.1 V in about 40 ns. The cascode
 MP4 then turns fully on, and the charge held on S2, the node between MP2 and
-MP4, runs out through IOUT as S2 falls towards the load's voltage. GM, the
+MP4, runs out through IOUT as S2 falls from 3.25 V to about 1.5 V. GM, the
 mirror gate, moves by less than 70 mV in that time, so MP2 itself does not
 carry the pulse. Io is more than 5% above its value before the fall from 10.7 to
 47 ns after EN falls, and the extra charge delivered is 0.52 pC.
