@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # Makefile: netlists, the main wake run and the tests
 # ------------------------------------------------------------------------------
-CELLS     := enbuf core amp_pair amp bias startup ota vi rstring trim
+TYPED     := core amp_pair rstring trim
+DRAWN     := enbuf amp bias startup ota vi
+CELLS     := $(DRAWN) $(TYPED)
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF   := signoff
@@ -10,14 +12,15 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-png schematics wake test unit signoff crossings trim-mc clean
+.PHONY: all netlists layout layout-png schematics schematic-pictures wake test unit signoff crossings trim-mc clean
 
 all: wake
 
-# Schematics and netlists
-schematics: $(CELLS:%=cells/%.sch)
+# Schematics and netlists. The drawn cells are edited in xschem, and the
+# regular ones are typed out from their device lists.
+schematics: $(TYPED:%=cells/%.sch)
 
-cells/%.sch: cells/%.cell scripts/mkcell.tcl
+$(TYPED:%=cells/%.sch): cells/%.sch: cells/%.cell scripts/mkcell.tcl
 	tclsh scripts/mkcell.tcl $<
 
 netlists: $(NETLISTS) benches/nodeset.inc
@@ -33,6 +36,16 @@ build/netlist/%.spice: cells/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
+
+# Pictures of the drawn schematics for the documents
+schematic-pictures: $(DRAWN:%=doc/%_schematic.svg)
+
+doc/%_schematic.svg: cells/%.sch scripts/schematic_svg.tcl
+	@mkdir -p build/home/.xschem
+	cd cells && HOME=$(CURDIR)/build/home xschem -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set dark_colorscheme 0; set svg_out $(CURDIR)/$@' \
+	    --script $(CURDIR)/scripts/schematic_svg.tcl $*.sch > $(CURDIR)/build/$*_svg.log 2>&1
+	@test -s $@ || { echo "picture of $* was not written (build/$*_svg.log)"; exit 1; }
 
 # Layouts: each Magic script writes NAME.gds in its working folder
 layout: $(LAYOUTS:%=build/layout/%.gds)

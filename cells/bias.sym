@@ -19,15 +19,15 @@ T {VDD} -125 -6 0 0 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=VG dir=inout}
 L 7 -150 20 -130 20 {}
 T {VG} -125 14 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=VBG dir=inout}
+B 5 -152.5 37.5 -147.5 42.5 {name=VBG dir=out}
 L 7 -150 40 -130 40 {}
 T {VBG} -125 34 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=IB_AMP dir=inout}
+B 5 -152.5 57.5 -147.5 62.5 {name=IB_AMP dir=out}
 L 7 -150 60 -130 60 {}
 T {IB_AMP} -125 54 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=IB_OTA dir=inout}
+B 5 -152.5 77.5 -147.5 82.5 {name=IB_OTA dir=out}
 L 7 -150 80 -130 80 {}
 T {IB_OTA} -125 74 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=ENB_I dir=inout}
+B 5 -152.5 97.5 -147.5 102.5 {name=ENB_I dir=in}
 L 7 -150 100 -130 100 {}
 T {ENB_I} -125 94 0 0 0.2 0.2 {}

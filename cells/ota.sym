@@ -19,21 +19,21 @@ T {VDD} -125 -6 0 0 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=VSS dir=inout}
 L 7 -150 20 -130 20 {}
 T {VSS} -125 14 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=INP dir=inout}
+B 5 -152.5 37.5 -147.5 42.5 {name=INP dir=in}
 L 7 -150 40 -130 40 {}
 T {INP} -125 34 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=INM dir=inout}
+B 5 -152.5 57.5 -147.5 62.5 {name=INM dir=in}
 L 7 -150 60 -130 60 {}
 T {INM} -125 54 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=OUT dir=inout}
+B 5 -152.5 77.5 -147.5 82.5 {name=OUT dir=out}
 L 7 -150 80 -130 80 {}
 T {OUT} -125 74 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=IB dir=inout}
+B 5 -152.5 97.5 -147.5 102.5 {name=IB dir=in}
 L 7 -150 100 -130 100 {}
 T {IB} -125 94 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=EN_I dir=inout}
+B 5 -152.5 117.5 -147.5 122.5 {name=EN_I dir=in}
 L 7 -150 120 -130 120 {}
 T {EN_I} -125 114 0 0 0.2 0.2 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=ENB_I dir=inout}
+B 5 -152.5 137.5 -147.5 142.5 {name=ENB_I dir=in}
 L 7 -150 140 -130 140 {}
 T {ENB_I} -125 134 0 0 0.2 0.2 {}

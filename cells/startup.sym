@@ -22,10 +22,10 @@ T {VSS} -125 14 0 0 0.2 0.2 {}
 B 5 -152.5 37.5 -147.5 42.5 {name=VG dir=inout}
 L 7 -150 40 -130 40 {}
 T {VG} -125 34 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=DRIVE dir=inout}
+B 5 -152.5 57.5 -147.5 62.5 {name=DRIVE dir=out}
 L 7 -150 60 -130 60 {}
 T {DRIVE} -125 54 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=TRIP dir=inout}
+B 5 -152.5 77.5 -147.5 82.5 {name=TRIP dir=out}
 L 7 -150 80 -130 80 {}
 T {TRIP} -125 74 0 0 0.2 0.2 {}
 B 5 -152.5 97.5 -147.5 102.5 {name=D1 dir=inout}
@@ -34,9 +34,9 @@ T {D1} -125 94 0 0 0.2 0.2 {}
 B 5 -152.5 117.5 -147.5 122.5 {name=D2 dir=inout}
 L 7 -150 120 -130 120 {}
 T {D2} -125 114 0 0 0.2 0.2 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=EN_I dir=inout}
+B 5 -152.5 137.5 -147.5 142.5 {name=EN_I dir=in}
 L 7 -150 140 -130 140 {}
 T {EN_I} -125 134 0 0 0.2 0.2 {}
-B 5 -152.5 157.5 -147.5 162.5 {name=ENB_I dir=inout}
+B 5 -152.5 157.5 -147.5 162.5 {name=ENB_I dir=in}
 L 7 -150 160 -130 160 {}
 T {ENB_I} -125 154 0 0 0.2 0.2 {}

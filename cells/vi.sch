@@ -4,106 +4,179 @@ K {}
 V {}
 S {}
 E {}
-T {vi: follower and output mirror} -40 -400 0 0 0.6 0.6 {}
-T {Typed out by scripts/mkcell.tcl from cells/vi.cell; edit that list} -40 -340 0 0 0.25 0.25 {}
-C {iopin.sym} -200 -260 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -200 -230 0 0 {name=p_VSS lab=VSS}
-C {iopin.sym} -200 -200 0 0 {name=p_G lab=G}
-C {iopin.sym} -200 -170 0 0 {name=p_TOP lab=TOP}
-C {iopin.sym} -200 -140 0 0 {name=p_IOUT lab=IOUT}
-C {iopin.sym} -200 -110 0 0 {name=p_EN_I lab=EN_I}
-C {iopin.sym} -200 -80 0 0 {name=p_ENB_I lab=ENB_I}
-T {Follower} -40 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNF W=40 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=GM}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=TOP}
-T {body at source, low Vgs for the OTA's swing} -40 45 0 0 0.18 0.18 {}
-T {Wide-swing cascode mirror, 1:1} -40 110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MP1 W=320 L=4 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=S1}
-C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {L 4 um for 1/f; about 0.1 V overdrive} -40 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 200 0 0 {name=MP2 W=320 L=4 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 230 0 1 {name=l9 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 240 200 0 0 {name=l10 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 280 170 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 200 0 0 {name=MP3 W=160 L=4 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 230 0 1 {name=l13 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 500 200 0 0 {name=l14 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 540 170 0 1 {name=l15 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 540 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {L 4 um, as the 2 um bin adds impact ionization current} 480 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 200 0 0 {name=MP4 W=160 L=4 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l17 sig_type=std_logic lab=IOUT}
-C {lab_pin.sym} 760 200 0 0 {name=l18 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 800 170 0 1 {name=l19 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 800 200 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {Cascode bias from a 1:16 sample} -40 310 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MP5 W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l21 sig_type=std_logic lab=NB}
-C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 20 370 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 400 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {one finger of MP1, 1 uA} -40 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 400 0 0 {name=MN6 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 370 0 1 {name=l25 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 240 400 0 0 {name=l26 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 280 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 400 0 0 {name=MN7 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l29 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 500 400 0 0 {name=l30 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 540 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 400 0 0 {name=MP6 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 800 430 0 1 {name=l33 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 760 400 0 0 {name=l34 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 800 370 0 1 {name=l35 sig_type=std_logic lab=GCS}
-C {lab_pin.sym} 800 400 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {main devices 0.13 to 0.2 V above Vdsat} 740 445 0 0 0.18 0.18 {}
-T {Power-down} -40 510 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MPS1 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l37 sig_type=std_logic lab=GM}
-C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=EN_I}
-C {lab_pin.sym} 20 570 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {mirror off with enable low} -40 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 600 0 0 {name=MNS2 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 570 0 1 {name=l41 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 240 600 0 0 {name=l42 sig_type=std_logic lab=ENB_I}
-C {lab_pin.sym} 280 630 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 600 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {cascodes on at wake} 220 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 600 0 0 {name=MPS6 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l45 sig_type=std_logic lab=GCS}
-C {lab_pin.sym} 500 600 0 0 {name=l46 sig_type=std_logic lab=ENB_I}
-C {lab_pin.sym} 540 570 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 540 600 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {opens MP6's path to the clamp} 480 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 600 0 0 {name=MNS3 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 800 570 0 1 {name=l49 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 760 600 0 0 {name=l50 sig_type=std_logic lab=ENB_I}
-C {lab_pin.sym} 800 630 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {string held at VSS, not floating} 740 645 0 0 0.18 0.18 {}
-T {Wire loads} -40 710 0 0 0.4 0.4 {}
-C {capa.sym} 0 800 0 0 {name=CW1 m=1 value=50f}
-C {lab_pin.sym} 0 770 0 0 {name=l53 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 0 830 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {capa.sym} 260 800 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 260 770 0 0 {name=l55 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 260 830 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} 520 800 0 0 {name=CW3 m=1 value=50f}
-C {lab_pin.sym} 520 770 0 0 {name=l57 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 520 830 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} 780 800 0 0 {name=CW4 m=1 value=50f}
-C {lab_pin.sym} 780 770 0 0 {name=l59 sig_type=std_logic lab=IOUT}
-C {lab_pin.sym} 780 830 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {capa.sym} 1040 800 0 0 {name=CW5 m=1 value=130f}
-C {lab_pin.sym} 1040 770 0 0 {name=l61 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 1040 830 0 0 {name=l62 sig_type=std_logic lab=VDD}
+T {vi: follower and output mirror} -560 -640 0 0 0.5 0.5 {}
+T {MNF copies the OTA output onto TOP, and the wide-swing cascode mirror returns the follower current 1:1 as IOUT. The cascode gate} -560 -580 0 0 0.25 0.25 {}
+T {follows Io itself, through a 1:16 sample, so the main devices keep their drain margin when the PTAT current is low (slow, cold).} -560 -550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -270 0 1 {name=MP1 W=320 L=4 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 1 {name=MP3 W=160 L=4 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -40 60 0 0 {name=MNF W=40 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N -20 -300 -20 -420 {}
+N -20 -270 -40 -270 {}
+N -40 -270 -40 -300 {}
+N -40 -300 -20 -300 {}
+N -20 -240 -20 -210 {}
+N -20 -210 -20 -180 {}
+C {lab_pin.sym} -20 -210 0 1 {name=l1 sig_type=std_logic lab=S1}
+N -20 -150 -40 -150 {}
+N -40 -150 -40 -190 {}
+C {lab_pin.sym} -40 -190 0 0 {name=l2 sig_type=std_logic lab=VDD}
+N -20 -120 -20 -60 {}
+N -20 -60 -20 30 {}
+N -20 60 0 60 {}
+N 0 60 0 90 {}
+N 0 90 -20 90 {}
+N -480 60 -60 60 {}
+C {ipin.sym} -480 60 0 0 {name=p_G lab=G}
+T {body at source, low Vgs} 0 100 0 0 0.18 0.18 {}
+T {for the swing of the OTA} 0 115 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -270 0 0 {name=MP2 W=320 L=4 nf=16 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -150 0 0 {name=MP4 W=160 L=4 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+N 260 -300 260 -420 {}
+N 260 -270 280 -270 {}
+N 280 -270 280 -300 {}
+N 280 -300 260 -300 {}
+N 260 -240 260 -210 {}
+N 260 -210 260 -180 {}
+C {lab_pin.sym} 260 -210 0 0 {name=l3 sig_type=std_logic lab=S2}
+N 260 -150 280 -150 {}
+N 280 -150 280 -190 {}
+C {lab_pin.sym} 280 -190 0 1 {name=l4 sig_type=std_logic lab=VDD}
+N 260 -120 260 -80 {}
+N 260 -80 560 -80 {}
+C {opin.sym} 560 -80 0 0 {name=p_IOUT lab=IOUT}
+T {MP1, MP2: L 4 um for 1/f noise,} 280 -230 0 0 0.18 0.18 {}
+T {about 0.1 V overdrive} 280 -215 0 0 0.18 0.18 {}
+T {MP3, MP4: L 4 um, as the 2 um bin} 280 -120 0 0 0.18 0.18 {}
+T {adds impact ionization current} 280 -105 0 0 0.18 0.18 {}
+N 20 -270 80 -270 {}
+N 80 -270 220 -270 {}
+N 80 -270 80 -60 {}
+N 80 -60 -20 -60 {}
+N 20 -150 140 -150 {}
+N 140 -150 220 -150 {}
+N 140 -150 140 -110 {}
+C {lab_pin.sym} 140 -110 0 1 {name=l5 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 80 -100 0 1 {name=l6 sig_type=std_logic lab=GM}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -150 0 0 {name=MPS1 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+N -280 -180 -280 -420 {}
+N -280 -150 -260 -150 {}
+N -260 -150 -260 -180 {}
+N -260 -180 -280 -180 {}
+C {lab_pin.sym} -320 -150 0 0 {name=l7 sig_type=std_logic lab=EN_I}
+N -280 -120 -280 -60 {}
+N -280 -60 -20 -60 {}
+T {mirror off with enable low} -260 -110 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 260 0 0 {name=MNS3 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N -20 90 -20 160 {}
+N -20 160 220 160 {}
+N 220 160 560 160 {}
+N 220 160 220 230 {}
+N 220 290 220 420 {}
+N 220 260 240 260 {}
+N 240 260 240 290 {}
+N 240 290 220 290 {}
+C {lab_pin.sym} 180 260 0 0 {name=l8 sig_type=std_logic lab=ENB_I}
+C {opin.sym} 560 160 0 0 {name=p_TOP lab=TOP}
+T {string held at VSS, not floating} 240 300 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -270 0 0 {name=MP5 W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 200 0 1 {name=MN6 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 200 0 0 {name=MN7 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -270 0 0 {name=MPS6 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -120 0 0 {name=MP6 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 200 0 0 {name=MNS2 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 740 -300 740 -420 {}
+N 740 -270 760 -270 {}
+N 760 -270 760 -300 {}
+N 760 -300 740 -300 {}
+C {lab_pin.sym} 700 -270 0 0 {name=l9 sig_type=std_logic lab=GM}
+N 740 -240 740 120 {}
+N 740 120 740 170 {}
+N 740 120 840 120 {}
+N 840 120 840 200 {}
+N 780 200 840 200 {}
+N 840 200 900 200 {}
+C {lab_pin.sym} 740 0 0 0 {name=l10 sig_type=std_logic lab=NB}
+N 740 230 740 420 {}
+N 740 200 720 200 {}
+N 720 200 720 230 {}
+N 720 230 740 230 {}
+N 940 230 940 420 {}
+N 940 200 960 200 {}
+N 960 200 960 230 {}
+N 960 230 940 230 {}
+N 940 -300 940 -420 {}
+N 940 -270 960 -270 {}
+N 960 -270 960 -300 {}
+N 960 -300 940 -300 {}
+C {lab_pin.sym} 900 -270 0 0 {name=l11 sig_type=std_logic lab=ENB_I}
+N 940 -240 940 -200 {}
+N 940 -200 940 -150 {}
+C {lab_pin.sym} 940 -200 0 1 {name=l12 sig_type=std_logic lab=GCS}
+N 940 -120 980 -120 {}
+N 980 -120 980 -160 {}
+C {lab_pin.sym} 980 -160 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N 940 -90 940 0 {}
+N 940 0 940 60 {}
+N 940 60 940 170 {}
+N 900 -120 860 -120 {}
+N 860 -120 860 0 {}
+N 860 0 940 0 {}
+N 940 60 1120 60 {}
+N 1120 60 1120 170 {}
+C {lab_pin.sym} 1040 60 0 1 {name=l14 sig_type=std_logic lab=GC}
+N 1120 230 1120 420 {}
+N 1120 200 1140 200 {}
+N 1140 200 1140 230 {}
+N 1140 230 1120 230 {}
+C {lab_pin.sym} 1080 200 0 0 {name=l15 sig_type=std_logic lab=ENB_I}
+T {one finger of MP1, 1 uA} 760 -230 0 0 0.18 0.18 {}
+T {main devices 0.13 to 0.2 V above Vdsat} 960 -80 0 0 0.18 0.18 {}
+T {opens the path from MP6 to the clamp} 960 -230 0 0 0.18 0.18 {}
+T {cascodes on at wake} 1140 240 0 0 0.18 0.18 {}
+T {The cascode gate rests at VSS, so the cascodes conduct from the first moment of a wake} 1360 -250 0 0 0.18 0.18 {}
+T {and the mirror starts as a plain 1:1 mirror. Resting at VDD, it held them off while the} 1360 -235 0 0 0.18 0.18 {}
+T {follower pulled GM down, and their release put 6 times Io on IOUT.} 1360 -220 0 0 0.18 0.18 {}
+C {capa.sym} 1400 120 0 0 {name=CW1 m=1 value=50f}
+N 1400 90 1400 40 {}
+C {lab_pin.sym} 1400 40 0 0 {name=l16 sig_type=std_logic lab=GM}
+N 1400 150 1400 420 {}
+C {capa.sym} 1520 120 0 0 {name=CW2 m=1 value=20f}
+N 1520 90 1520 40 {}
+C {lab_pin.sym} 1520 40 0 0 {name=l17 sig_type=std_logic lab=GC}
+N 1520 150 1520 420 {}
+C {capa.sym} 1640 120 0 0 {name=CW3 m=1 value=50f}
+N 1640 90 1640 40 {}
+C {lab_pin.sym} 1640 40 0 0 {name=l18 sig_type=std_logic lab=TOP}
+N 1640 150 1640 420 {}
+C {capa.sym} 1760 120 0 0 {name=CW4 m=1 value=50f}
+N 1760 90 1760 40 {}
+C {lab_pin.sym} 1760 40 0 0 {name=l19 sig_type=std_logic lab=IOUT}
+N 1760 150 1760 420 {}
+C {capa.sym} 1880 120 2 0 {name=CW5 m=1 value=130f}
+N 1880 150 1880 200 {}
+C {lab_pin.sym} 1880 200 0 0 {name=l20 sig_type=std_logic lab=TOP}
+N 1880 90 1880 -420 {}
+T {Estimated wire loads} 1360 -20 0 0 0.25 0.25 {}
+T {CW5 is the isolated p-well of MNF to its deep n-well at VDD, about 320 um2 and 100 um} 1360 -330 0 0 0.18 0.18 {}
+T {of edge at 0.39 fF/um2 and 0.37 fF/um (pw2dn diode), derated for 1.5 to 2.4 V reverse.} 1360 -315 0 0 0.18 0.18 {}
+T {Tied to VDD, it carries supply ripple into TOP as a drawn well would.} 1360 -300 0 0 0.18 0.18 {}
+C {ipin.sym} -480 160 0 0 {name=p_EN_I lab=EN_I}
+C {ipin.sym} -480 200 0 0 {name=p_ENB_I lab=ENB_I}
+N -560 -420 -280 -420 {}
+N -280 -420 -20 -420 {}
+N -20 -420 260 -420 {}
+N 260 -420 740 -420 {}
+N 740 -420 940 -420 {}
+N 940 -420 1880 -420 {}
+N 1880 -420 2100 -420 {}
+C {iopin.sym} -560 -420 0 1 {name=p_VDD lab=VDD}
+N -560 420 220 420 {}
+N 220 420 740 420 {}
+N 740 420 940 420 {}
+N 940 420 1120 420 {}
+N 1120 420 1400 420 {}
+N 1400 420 1520 420 {}
+N 1520 420 1640 420 {}
+N 1640 420 1760 420 {}
+N 1760 420 2100 420 {}
+C {iopin.sym} -560 420 0 1 {name=p_VSS lab=VSS}

@@ -19,18 +19,18 @@ T {VDD} -125 -6 0 0 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=VSS dir=inout}
 L 7 -150 20 -130 20 {}
 T {VSS} -125 14 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=G dir=inout}
+B 5 -152.5 37.5 -147.5 42.5 {name=G dir=in}
 L 7 -150 40 -130 40 {}
 T {G} -125 34 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=TOP dir=inout}
+B 5 -152.5 57.5 -147.5 62.5 {name=TOP dir=out}
 L 7 -150 60 -130 60 {}
 T {TOP} -125 54 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=IOUT dir=inout}
+B 5 -152.5 77.5 -147.5 82.5 {name=IOUT dir=out}
 L 7 -150 80 -130 80 {}
 T {IOUT} -125 74 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=EN_I dir=inout}
+B 5 -152.5 97.5 -147.5 102.5 {name=EN_I dir=in}
 L 7 -150 100 -130 100 {}
 T {EN_I} -125 94 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=ENB_I dir=inout}
+B 5 -152.5 117.5 -147.5 122.5 {name=ENB_I dir=in}
 L 7 -150 120 -130 120 {}
 T {ENB_I} -125 114 0 0 0.2 0.2 {}
