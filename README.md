@@ -117,10 +117,11 @@ below:
 
 | Command | What it does |
 |---|---|
-| `make` | types out the schematics, netlists them and wakes the whole circuit at tt, printing Io (`io_ua`) and the wake time (`t_settle_us`) |
+| `make` | types out the regular cells' schematics, netlists every cell and wakes the whole circuit at tt, printing Io (`io_ua`) and the wake time (`t_settle_us`) |
 | `make test` | the measurement scripts' tests and `signoff run signoff/hurvane.toml`, then prints the pending list |
 | `make layout` | draws the bandgap core and the amplifier's input pair with Magic (`build/layout/*.gds`) |
 | `make layout-png` | renders each drawn cell to `doc/CELL_layout.png` in the kit's KLayout colours |
+| `make schematic-pictures` | writes each drawn schematic to `doc/CELL_schematic.svg` |
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges, once, outside CI (`signoff/crossings/`) |
 | `make trim-mc` | the trim bench with 30 mismatch samples at ss_cold and ff_hot, outside CI |
 
@@ -185,8 +186,9 @@ The project is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `cells/*.cell` | leaf cells as Tcl device lists, with the reason for each size |
-| `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols typed out from the lists by `scripts/mkcell.tcl` |
+| `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols of the leaf cells, drawn for startup, amp, bias, ota, vi and enbuf (section 10) |
+| `cells/*.cell` | device lists of core, amp_pair, rstring and trim, with the reason for each size, typed out to their schematics by `scripts/mkcell.tcl` |
+| `scripts/schematic_svg.tcl` | picture of a drawn schematic for `doc/`, run by `make schematic-pictures` |
 | `spice/` | hand-written SPICE above the leaves: `bgamp`, `bgloop`, the top level `hurvane` |
 | `benches/` | ngspice testbenches, one for each bench of the sign-off configuration |
 | `benches/nodeset.inc` | woken-circuit nodesets, typed out by `scripts/mknodeset.tcl` |
@@ -258,3 +260,33 @@ The figures below are from `signoff run signoff/amp_pair.toml`.
 | DRC | no errors (KLayout deck and Magic's full rules) |
 | LVS | match |
 | offset sigma, 30 samples, extracted | 0.513 mV tt, 0.511 mV ss_cold, 0.516 mV ff_hot (row: at most 0.69 mV) |
+
+## 10 Drawn schematics
+
+The start-up, the amplifier, the bias, the OTA, the V-I stage and the enable
+buffer are drawn in xschem, and their schematics are the source of their
+netlists. Each is wired with VDD at the top, VSS at the bottom and the signal
+flowing from left to right, and the reason for each size is written beside
+its device. Every internal net keeps the name that benches and nodesets
+probe (such as `xdut.xsu.arm` and `xdut.xsu.sense`). The wire loads are
+still estimates, drawn as ideal capacitors. The bandgap core, the input
+pair, the resistor string and the trim are regular arrays, so they stay
+typed out from their device lists.
+
+The pictures below are written by `make schematic-pictures`.
+
+![Start-up schematic](doc/startup_schematic.svg)
+
+![Error amplifier schematic](doc/amp_schematic.svg)
+
+![Bias schematic](doc/bias_schematic.svg)
+
+![OTA schematic](doc/ota_schematic.svg)
+
+![V-I stage schematic](doc/vi_schematic.svg)
+
+![Enable buffer schematic](doc/enbuf_schematic.svg)
+
+When these cells replaced their device lists, each new netlist was compared
+device by device with the old one (name, model, nets and every parameter,
+and the port order), and all six were identical.
