@@ -7,6 +7,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set settle [file join $root scripts settle.tcl]
+set fit [file join $root model fit.tcl]
 
 # Case table: name, input, expected figure (or "fail"), relative tolerance
 set settle_cases {
@@ -21,6 +22,25 @@ set settle_cases {
     garbled_number       settle_garbled.dat        fail   0
     missing_column       settle_no_column.dat      fail   0
     missing_file         settle_absent.dat         fail   0
+}
+
+# Fit cases: name, input folder, expected parameters (or "fail"), relative tolerance
+set fit_cases {
+    nominal        fit_nominal        {gate_line_drop 1.4 inject_current 32e-6 vg_capacitance 3.5e-12
+                                       filter_time_constant 1e-6 core_unity_gain_hz 250e3
+                                       core_phase_margin_deg 60 vi_unity_gain_hz 5.5e6
+                                       vbg_27 1.2 vbg_tc1 1e-5 vbg_tc2 -2e-7 top_offset -0.003
+                                       string_resistance_27 75e3 string_tc1 2e-4 string_tc2 1e-6
+                                       trim_step_ratio 1.02 line_regulation 1e-3
+                                       trim_step_max_pct 2.0}                               0.001
+    step_first     fit_step_first     {trim_step_max_pct 3.0}                               0.001
+    step_last      fit_step_last      {trim_step_max_pct 3.0}                               0.001
+    step_fall      fit_step_fall      {trim_step_max_pct 2.9126}                            0.001
+    missing_file   fit_missing_line   fail                                                  0
+    garbled_number fit_garbled_temp   fail                                                  0
+    no_data        fit_no_codes       fail                                                  0
+    missing_figure fit_no_margin      fail                                                  0
+    negative_cap   fit_negative_cap   fail                                                  0
 }
 
 # Cases known to fail, with the reason; they are run and reported, and do not fail the suite
@@ -58,6 +78,58 @@ foreach {name input expected tolerance} $settle_cases {
     } else {
         incr failed
         puts [format "FAIL  settle %-20s %s" $name $seen]
+    }
+}
+
+proc run_fit {folder} {
+    global fit
+    set out [file join [file dirname $folder] fit_test_params.svh]
+    set status [catch {exec tclsh $fit $folder $out 2>@1} output]
+    file delete -force $out
+    if {$status} {
+        return [list fail $output]
+    }
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return [list ok $figures]
+}
+
+foreach {name input expected tolerance} $fit_cases {
+    lassign [run_fit [file join $cases $input]] status value
+    if {$expected eq "fail"} {
+        set good [expr {$status eq "fail"}]
+        set seen [expr {$good ? "failed as it must" : "gave a fit"}]
+    } elseif {$status ne "ok"} {
+        set good 0
+        set seen "failed: $value"
+    } else {
+        set good 1
+        set seen "all [expr {[llength $expected] / 2}] parameters within [expr {$tolerance * 100}]%"
+        foreach {parameter wanted} $expected {
+            if {![dict exists $value $parameter]} {
+                set good 0
+                set seen "no $parameter"
+                break
+            }
+            set got [dict get $value $parameter]
+            if {abs($got - $wanted) > $tolerance * abs($wanted)} {
+                set good 0
+                set seen "$parameter = $got (expected $wanted)"
+                break
+            }
+        }
+    }
+    if {$good} {
+        incr passed
+        puts [format "pass  fit    %-20s %s" $name $seen]
+    } elseif {[dict exists $known_misses $name]} {
+        incr missed
+        puts [format "miss  fit    %-20s %s (listed: %s)" $name $seen [dict get $known_misses $name]]
+    } else {
+        incr failed
+        puts [format "FAIL  fit    %-20s %s" $name $seen]
     }
 }
 

@@ -1,0 +1,157 @@
+// -----------------------------------------------------------------------------
+// hurvane.sv: real-number model of the Hurvane current reference
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module hurvane (
+    input  wire       EN,
+    input  wire [3:0] TRIM,
+    input  real       VDD,
+    output real       IO
+);
+
+    // Corner and operating point
+    parameter real corner_temperature_c  = 27.0;      // C
+    parameter real corner_supply         = 3.3;       // V
+    parameter real gate_line_drop        = 1.33;      // V, VDD less vg in the woken state
+
+    // Start-up injector
+    parameter real inject_current        = 35.0e-6;   // A
+    parameter real vg_capacitance        = 3.5e-12;   // F
+
+    // Core loop and the second-stage load filter
+    parameter real core_unity_gain_hz    = 0.28e6;    // Hz
+    parameter real core_phase_margin_deg = 58.0;      // degrees
+    parameter real filter_time_constant  = 1.0e-6;    // s
+
+    // V-I loop
+    parameter real vi_unity_gain_hz      = 5.6e6;     // Hz
+    parameter real vi_phase_margin_deg   = 56.0;      // degrees
+
+    // Vbg(T) = vbg_27 + vbg_tc1 (T - 27) + vbg_tc2 (T - 27)^2
+    parameter real vbg_27                = 1.2;       // V
+    parameter real vbg_tc1               = 0.0;       // V/C
+    parameter real vbg_tc2               = 0.0;       // V/C^2
+    parameter real top_offset            = 0.0;       // V, TOP less Vbg
+
+    // String at code 0111: R(T) = string_resistance_27 (1 + tc1 (T - 27) + tc2 (T - 27)^2)
+    parameter real string_resistance_27  = 75.0e3;    // Ohm
+    parameter real string_tc1            = 0.0;       // 1/C
+    parameter real string_tc2            = 0.0;       // 1/C^2
+    parameter real trim_step_ratio       = 1.0197;    // Io ratio between neighbouring codes
+    parameter real line_regulation       = 0.0;       // 1/V, relative Io change per volt
+
+    // Integration step
+    parameter real time_step             = 1.0e-9;    // s
+
+    localparam real pi        = 3.14159265358979;
+    localparam real centre_code = 7.0;
+
+    // Temperature, set by a testbench between runs
+    real temperature_c;
+
+    // Loop constants from the crossover and the margin (two-pole loop)
+    real zeta, natural_frequency, vi_pole;
+
+    // Wake state
+    real vg, core, core_rate, vi_level, time_since_trip;
+    reg  injecting, tripped;
+
+    function real zeta_from_margin(input real margin_deg);
+        real low, high, middle, margin;
+        integer step;
+        begin
+            low  = 0.01;
+            high = 2.0;
+            for (step = 0; step < 60; step = step + 1) begin
+                middle = 0.5 * (low + high);
+                margin = 180.0 / pi * $atan(2.0 * middle /
+                         $sqrt($sqrt(1.0 + 4.0 * middle ** 4) - 2.0 * middle ** 2));
+                if (margin < margin_deg) low = middle;
+                else high = middle;
+            end
+            zeta_from_margin = 0.5 * (low + high);
+        end
+    endfunction
+
+    // Static Io at a temperature, supply and code
+    function real io_static(input real temp_c, input real supply, input integer code);
+        real dt, vbg, resistance;
+        begin
+            dt         = temp_c - 27.0;
+            vbg        = vbg_27 + vbg_tc1 * dt + vbg_tc2 * dt * dt;
+            resistance = string_resistance_27 * (1.0 + string_tc1 * dt + string_tc2 * dt * dt);
+            io_static  = (vbg + top_offset) / resistance
+                         * trim_step_ratio ** (code - centre_code)
+                         * (1.0 + line_regulation * (supply - corner_supply));
+        end
+    endfunction
+
+    initial begin
+        temperature_c     = corner_temperature_c;
+        zeta              = zeta_from_margin(core_phase_margin_deg);
+        natural_frequency = 2.0 * pi * core_unity_gain_hz
+                            / $sqrt($sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta ** 2);
+        vi_pole           = 2.0 * pi * vi_unity_gain_hz;
+        vg                = 0.0;
+        core              = 0.0;
+        core_rate         = 0.0;
+        vi_level          = 0.0;
+        time_since_trip   = 0.0;
+        injecting         = 1'b0;
+        tripped           = 1'b0;
+        IO                = 0.0;
+    end
+
+    // Power-down and the injection, which starts on EN rising
+    always @(posedge EN) begin
+        vg              = VDD;
+        core            = 0.0;
+        core_rate       = 0.0;
+        vi_level        = 0.0;
+        time_since_trip = 0.0;
+        injecting       = 1'b1;
+        tripped         = 1'b0;
+    end
+
+    always @(negedge EN) begin
+        injecting = 1'b0;
+        tripped   = 1'b0;
+        core      = 0.0;
+        core_rate = 0.0;
+        vi_level  = 0.0;
+        IO        = 0.0;
+    end
+
+    // Wake: injection into vg, then the core loop and the V-I loop
+    real target, acceleration;
+    always begin
+        wait (EN);
+        #(time_step * 1.0e9);
+        if (EN) begin
+            if (injecting) begin
+                vg = vg - inject_current / vg_capacitance * time_step;
+                if (vg <= VDD - gate_line_drop) begin
+                    injecting = 1'b0;
+                    tripped   = 1'b1;
+                end
+            end
+
+            if (tripped) begin
+                // The load's filtered gate starts from the bypassed state, so the
+                // loop's target returns with the filter's time constant.
+                target          = 1.0 - $exp(-time_since_trip / filter_time_constant);
+                acceleration    = natural_frequency ** 2 * (target - core)
+                                  - 2.0 * zeta * natural_frequency * core_rate;
+                core_rate       = core_rate + acceleration * time_step;
+                core            = core + core_rate * time_step;
+                time_since_trip = time_since_trip + time_step;
+            end
+
+            vi_level = vi_level + (core - vi_level) * vi_pole * time_step;
+            if (vi_level < 0.0) vi_level = 0.0;
+            IO = vi_level * io_static(temperature_c, VDD, TRIM);
+        end
+    end
+
+endmodule
