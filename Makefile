@@ -10,7 +10,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-png schematics wake test unit signoff crossings trim-mc clean
+.PHONY: all netlists layout layout-png schematics wake test unit signoff crossings trim-mc records clean
 
 all: wake
 
@@ -67,6 +67,16 @@ trim-mc: netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim -j 6 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 \
 	    > build/trim_mc.log 2>&1; status=$$?; cat build/trim_mc.log; exit $$status
+
+# Model records: the model bench at the three corners, then the model's Io
+# over temperature, supply and code, its wake and its wake after supply ramps
+RECORDS := build/records
+
+records: netlists layout
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 \
+	    > $(RECORDS)/model.log 2>&1; status=$$?; cat $(RECORDS)/model.log; exit $$status
+	tclsh model/records.tcl build/signoff/hurvane.sim.model/spec/model $(RECORDS)
 
 # Tests
 unit:

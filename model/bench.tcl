@@ -103,6 +103,7 @@ if {[catch {exec vvp -n $vvp +mode=wake +out=[file join $dir model_wake.dat] 2>@
     fail "vvp: $model_output"
 }
 if {![regexp -line {^wake_us = (\S+)} $model_output -> model_wake] ||
+    ![regexp -line {^inject_us = (\S+)} $model_output -> model_inject] ||
     ![regexp -line {^io_ua = (\S+)} $model_output -> model_io]} {
     fail "the model printed no wake time or Io: $model_output"
 }
@@ -130,5 +131,6 @@ if {![regexp {t_settle_us = (\S+)} $settled -> transistor_wake]} {
 puts $fitted
 puts [format "transistor_wake_us = %.4f" $transistor_wake]
 puts [format "wake_us = %.4f" $model_wake]
+puts [format "inject_us = %.4f" $model_inject]
 puts [format "io_ua = %.4f" $model_io]
 puts [format "wake_err_pct = %.3f" [expr {abs($model_wake - $transistor_wake) / $transistor_wake * 100.0}]]

@@ -54,7 +54,7 @@ module hurvane (
     real zeta, natural_frequency, vi_pole;
 
     // Wake state
-    real vg, core, core_rate, vi_level, time_since_trip;
+    real vg, core, core_rate, vi_level, time_since_trip, inject_time;
     reg  injecting, tripped;
 
     function real zeta_from_margin(input real margin_deg);
@@ -98,6 +98,7 @@ module hurvane (
         core_rate         = 0.0;
         vi_level          = 0.0;
         time_since_trip   = 0.0;
+        inject_time       = 0.0;
         injecting         = 1'b0;
         tripped           = 1'b0;
         IO                = 0.0;
@@ -110,6 +111,7 @@ module hurvane (
         core_rate       = 0.0;
         vi_level        = 0.0;
         time_since_trip = 0.0;
+        inject_time     = 0.0;
         injecting       = 1'b1;
         tripped         = 1'b0;
     end
@@ -130,7 +132,8 @@ module hurvane (
         #(time_step * 1.0e9);
         if (EN) begin
             if (injecting) begin
-                vg = vg - inject_current / vg_capacitance * time_step;
+                vg          = vg - inject_current / vg_capacitance * time_step;
+                inject_time = inject_time + time_step;
                 if (vg <= VDD - gate_line_drop) begin
                     injecting = 1'b0;
                     tripped   = 1'b1;

@@ -73,6 +73,7 @@ module hurvane_tb;
                 $fatal(1, "model: Io has not settled within the run");
             end
             $display("wake_us = %.4f", last_out_ns / 1000.0);
+            $display("inject_us = %.4f", dut.inject_time * 1.0e6);
             $display("io_ua = %.4f", final_io * 1.0e6);
             if (out_path != "") begin
                 out_file = $fopen(out_path, "w");
