@@ -30,22 +30,22 @@ proc read_table {path columns {minimum_rows 1}} {
     foreach name $header {
         dict set table $name {}
     }
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
+    set rows [expr {[llength $lines] - 1}]
+    for {set row 1} {$row <= $rows} {incr row} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
+        set where "$path line [expr {$row + 1}]"
         if {[llength $fields] != [llength $header]} {
-            fail "$path line $line_number: [llength $fields] fields, [llength $header] expected"
+            fail "$where: [llength $fields] fields against a header of [llength $header]"
         }
         foreach name $header value $fields {
-            if {[lsearch -exact $columns $name] >= 0 && ![string is double -strict $value]} {
-                fail "$path line $line_number: '$value' is not a number"
+            if {$name in $columns && ![string is double -strict $value]} {
+                fail "$where: '$value' is not a number"
             }
             dict lappend table $name $value
         }
     }
-    if {$line_number - 1 < $minimum_rows} {
-        fail "$path holds [expr {$line_number - 1}] rows, at least $minimum_rows needed"
+    if {$rows < $minimum_rows} {
+        fail "$path holds $rows rows, at least $minimum_rows needed"
     }
     return $table
 }

@@ -87,43 +87,37 @@ module hurvane (
         end
     endfunction
 
+    // Power-down state: vg at VDD, core and output off
+    task power_down;
+        begin
+            vg              = VDD;
+            core            = 0.0;
+            core_rate       = 0.0;
+            vi_level        = 0.0;
+            time_since_trip = 0.0;
+            inject_time     = 0.0;
+            injecting       = 1'b0;
+            tripped         = 1'b0;
+            IO              = 0.0;
+        end
+    endtask
+
     initial begin
         temperature_c     = corner_temperature_c;
         zeta              = zeta_from_margin(core_phase_margin_deg);
         natural_frequency = 2.0 * pi * core_unity_gain_hz
                             / $sqrt($sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta ** 2);
         vi_pole           = 2.0 * pi * vi_unity_gain_hz;
-        vg                = 0.0;
-        core              = 0.0;
-        core_rate         = 0.0;
-        vi_level          = 0.0;
-        time_since_trip   = 0.0;
-        inject_time       = 0.0;
-        injecting         = 1'b0;
-        tripped           = 1'b0;
-        IO                = 0.0;
+        power_down;
     end
 
-    // Power-down and the injection, which starts on EN rising
+    // The injection starts on EN rising
     always @(posedge EN) begin
-        vg              = VDD;
-        core            = 0.0;
-        core_rate       = 0.0;
-        vi_level        = 0.0;
-        time_since_trip = 0.0;
-        inject_time     = 0.0;
-        injecting       = 1'b1;
-        tripped         = 1'b0;
+        power_down;
+        injecting = 1'b1;
     end
 
-    always @(negedge EN) begin
-        injecting = 1'b0;
-        tripped   = 1'b0;
-        core      = 0.0;
-        core_rate = 0.0;
-        vi_level  = 0.0;
-        IO        = 0.0;
-    end
+    always @(negedge EN) power_down;
 
     // Wake: injection into vg, then the core loop and the V-I loop
     real target, acceleration;

@@ -60,6 +60,21 @@ proc run_settle {path} {
 set passed 0
 set failed 0
 set missed 0
+
+# One line for each case; a listed miss does not fail the suite
+proc report {script name good seen} {
+    global passed failed missed known_misses
+    if {$good} {
+        incr passed
+        puts [format "pass  %-6s %-20s %s" $script $name $seen]
+    } elseif {[dict exists $known_misses $name]} {
+        incr missed
+        puts [format "miss  %-6s %-20s %s (listed: %s)" $script $name $seen [dict get $known_misses $name]]
+    } else {
+        incr failed
+        puts [format "FAIL  %-6s %-20s %s" $script $name $seen]
+    }
+}
 foreach {name input expected tolerance} $settle_cases {
     lassign [run_settle [file join $cases $input]] status value
     if {$expected eq "fail"} {
@@ -69,16 +84,7 @@ foreach {name input expected tolerance} $settle_cases {
         set good [expr {$status eq "ok" && abs($value - $expected) <= $tolerance * abs($expected)}]
         set seen [expr {$status eq "ok" ? "$value (expected $expected)" : "failed: $value"}]
     }
-    if {$good} {
-        incr passed
-        puts [format "pass  settle %-20s %s" $name $seen]
-    } elseif {[dict exists $known_misses $name]} {
-        incr missed
-        puts [format "miss  settle %-20s %s (listed: %s)" $name $seen [dict get $known_misses $name]]
-    } else {
-        incr failed
-        puts [format "FAIL  settle %-20s %s" $name $seen]
-    }
+    report settle $name $good $seen
 }
 
 proc run_fit {folder} {
@@ -121,16 +127,7 @@ foreach {name input expected tolerance} $fit_cases {
             }
         }
     }
-    if {$good} {
-        incr passed
-        puts [format "pass  fit    %-20s %s" $name $seen]
-    } elseif {[dict exists $known_misses $name]} {
-        incr missed
-        puts [format "miss  fit    %-20s %s (listed: %s)" $name $seen [dict get $known_misses $name]]
-    } else {
-        incr failed
-        puts [format "FAIL  fit    %-20s %s" $name $seen]
-    }
+    report fit $name $good $seen
 }
 
 puts "$passed passed, $failed failed, $missed listed misses"
