@@ -620,3 +620,54 @@ When EN falls, Io rises to 36.4, 26.7 and 42.0 uA at tt, ss_cold and ff_hot
 for 8 to 32 ns before it decays to zero (rewake, its waveform read at the
 pulse at 2 us). No row holds Io at disable, and the cause has not been
 analysed. The case is listed as open.
+
+13 Real-number model
+====================
+
+The model (``model/hurvane.sv``) takes its parameters from block runs at one
+corner, fitted by ``model/fit.tcl``, and the model bench compares its wake
+with the transistors' wake bench at the same corner.
+
+13.1 A loop of its crossover and margin alone wakes twice as fast
+-----------------------------------------------------------------
+
+The first form of the model followed the injection with a second-order core
+loop whose natural frequency and damping came from the crossover and phase
+margin of the core loop gain, taken as a two-pole loop. It woke in 2.6, 3.1
+and 2.7 us at tt, ss_cold and ff_hot against the transistors' 5.85, 8.69 and
+4.71 us (a development script on the stab_core figures of each corner). The
+closed loop found from the measured loop gain is faster still, with a
+bandwidth of 0.53 to 0.67 MHz, so the wake is not set by the small-signal
+loop. A development copy of the wake bench at tt and ff_hot that saves the
+amplifier's load nodes shows the cause. When the start-up trips, the
+second-stage load's filtered gate VBL is still near 2.5 V, because the
+bypass has had only 0.2 us to pull it down from VDD. The load then passes
+little current, and DRIVE cannot rise until VBL has relaxed through the
+4 MOhm filter. The model now lets the core loop's target return with the
+filter's time constant, which the block deck measures as the RC of VBL's
+admittance (1.01, 1.61 and 0.52 us). The model bench reads 4.54, 6.96 and
+2.16 us against 5.85, 8.69 and 4.71 us (model, tt, ss_cold and ff_hot).
+
+13.2 The wake at ff_hot (open)
+------------------------------
+
+At ff_hot the filter has relaxed within about 1.5 us, but DRIVE falls to
+about 1.1 V after the trip and climbs to its 1.83 V operating point at about
+0.3 V/us over 2.5 us, against 1.0 to 1.48 V at tt (development copy of the
+wake bench). No block run of the model bench gives that rate, so the model
+is 54% fast at ff_hot and 22% fast at tt, and the model_wake row is missed
+at both. Two other forms were tried in the development script and dropped,
+because each moved the error from one corner to another: a natural
+frequency equal to the crossover (35% fast at tt, 12% at ff_hot) and a loop
+speed that follows the core current above the amplifier's bias floor.
+
+13.3 The injector sweep did not end
+-----------------------------------
+
+In the first block deck the injector sweep kept its counter in a vector
+made by ``let``. The ``reset`` after each ``alterparam`` starts a new plot,
+so the counter was gone, the loop's test failed with an ngspice error on
+every pass and the run did not end (model bench at tt, stopped after 85 s).
+The sweep is now a ``foreach`` over the drops below VDD and reads each gate
+voltage back from its operating point. The bench also fails on any ngspice
+error line in a block run's log.

@@ -123,12 +123,13 @@ below:
 | `make layout-png` | renders each drawn cell to `doc/CELL_layout.png` in the kit's KLayout colours |
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges, once, outside CI (`signoff/crossings/`) |
 | `make trim-mc` | the trim bench with 30 mismatch samples at ss_cold and ff_hot, outside CI |
+| `make records` | the model bench at the three corners, then the model's Io over temperature, supply and code and its wake after supply ramps (`build/records/`), outside CI |
 
 The project needs these tools on the PATH: `signoff`, xschem, ngspice, Magic,
 Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
 `PDK_ROOT`. Magic draws the core and the input pair, Netgen serves their
-LVS, and Icarus Verilog will serve the model, which is not built yet;
-`.ci/run` checks for every one of them. `make layout-png` also needs
+LVS, and Icarus Verilog runs the real-number model; `.ci/run` checks for
+every one of them. `make layout-png` also needs
 KLayout's Python module (`$PYTHON_EXE`), and `make crossings` and
 `make trim-mc` are long runs outside CI. `.ci/run` runs the whole check from
 a clean clone with an empty home folder, then `signoff run` on each drawn
@@ -191,6 +192,13 @@ The project is laid out as follows.
 | `benches/` | ngspice testbenches, one for each bench of the sign-off configuration |
 | `benches/nodeset.inc` | woken-circuit nodesets, typed out by `scripts/mknodeset.tcl` |
 | `scripts/settle.tcl` | wake time from the wake bench's waveform |
+| `model/hurvane.sv` | real-number SystemVerilog model: injection, core loop, load filter, V-I loop, Io over temperature, supply and code |
+| `model/hurvane_tb.sv` | the model's testbench: wake from EN, static Io table, wake after a supply ramp |
+| `model/blocks.sp` | block runs for the model's fit: gate line, injector, load filter, temperature, code and supply sweeps |
+| `model/fit.tcl` | fits the model's parameters from the block runs of one corner |
+| `model/bench.tcl` | the model bench: block runs, fit, model wake and the transistors' wake |
+| `model/records.tcl` | model tables for the datasheet, run by `make records` |
+| `tests/cases/make_fit_cases.tcl` | types out the fit's test inputs (`tests/cases/fit_*/`) |
 | `layout/*.tcl` | Magic scripts that draw the drawn cells (the bandgap core and the amplifier's input pair), run by `make layout` |
 | `scripts/layout_png.py` | picture of a drawn cell for `doc/`, run by `make layout-png` |
 | `signoff/` | the specification's locked limits, the sign-off configurations (the whole IP, and each drawn cell alone) and the pending list |
