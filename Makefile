@@ -69,14 +69,17 @@ trim-mc: netlists layout
 	    > build/trim_mc.log 2>&1; status=$$?; cat build/trim_mc.log; exit $$status
 
 # Model records: the model bench at the three corners, then the model's Io
-# over temperature, supply and code, its wake and its wake after supply ramps
+# over temperature, supply and code, its wake and its wake after supply ramps.
+# signoff sim exits 1 when a row is missed, so its status is not used here;
+# records.tcl stops on any corner that has no fit.
 RECORDS := build/records
 
 records: netlists layout
 	@mkdir -p $(RECORDS)
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 \
-	    > $(RECORDS)/model.log 2>&1; status=$$?; cat $(RECORDS)/model.log; exit $$status
-	tclsh model/records.tcl build/signoff/hurvane.sim.model/spec/model $(RECORDS)
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 \
+	    --out $(RECORDS)/signoff > $(RECORDS)/model.log 2>&1
+	cat $(RECORDS)/model.log
+	tclsh model/records.tcl $(RECORDS)/signoff/spec/model $(RECORDS)
 
 # Tests
 unit:
