@@ -51,8 +51,8 @@ if i_core < 1u
   quit 1
 end
 let io = i(vio)
-echo "vdd_v vg_v vbg_v top_v drive_v io_a core_a" > op.dat
-echo "$&vdd_corner $&v(xdut.vg) $&v(xdut.vbg) $&v(xdut.top) $&v(xdut.drive) $&io $&i_core" >> op.dat
+echo "temp_c vdd_v vg_v vbg_v top_v drive_v io_a core_a" > op.dat
+echo "$&temp_corner $&vdd_corner $&v(xdut.vg) $&v(xdut.vbg) $&v(xdut.top) $&v(xdut.drive) $&io $&i_core" >> op.dat
 let vg_woken = v(xdut.vg)
 
 * Gate line: capacitance well above the core loop's crossover

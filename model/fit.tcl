@@ -12,13 +12,14 @@ proc fail {message} {
     exit 1
 }
 
-# Table with a header line; returns a dict of column name to list of numbers
+# Table with a header line, lines starting with # left out; returns a dict of
+# column name to list of numbers
 proc read_table {path columns {minimum_rows 1}} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
     set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
+    set lines [lsearch -all -inline -not -regexp [split [string trim [read $handle]] "\n"] {^\s*#}]
     close $handle
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     foreach name $columns {
@@ -145,7 +146,8 @@ if {[llength $argv] != 2} {
 lassign $argv dir out
 
 # Woken operating point
-set op [read_table [file join $dir op.dat] {vdd_v vg_v vbg_v top_v io_a}]
+set op [read_table [file join $dir op.dat] {temp_c vdd_v vg_v vbg_v top_v io_a}]
+set temperature [lindex [dict get $op temp_c] 0]
 set supply [lindex [dict get $op vdd_v] 0]
 set vg [lindex [dict get $op vg_v] 0]
 set io [lindex [dict get $op io_a] 0]
@@ -228,6 +230,7 @@ set line_regulation [expr {$line_slope / $line_io}]
 
 # Parameters
 set parameters [list \
+    corner_temperature_c  $temperature \
     corner_supply         $supply \
     gate_line_drop        [expr {$supply - $vg}] \
     inject_current        [mean [dict get $inject inject_a]] \

@@ -26,7 +26,7 @@ set settle_cases {
 
 # Fit cases: name, input folder, expected parameters (or "fail"), relative tolerance
 set fit_cases {
-    nominal        fit_nominal        {gate_line_drop 1.4 inject_current 32e-6 vg_capacitance 3.5e-12
+    nominal        fit_nominal        {corner_temperature_c 85 gate_line_drop 1.4 inject_current 32e-6 vg_capacitance 3.5e-12
                                        filter_time_constant 1e-6 core_unity_gain_hz 250e3
                                        core_phase_margin_deg 60 vi_unity_gain_hz 5.5e6
                                        vbg_27 1.2 vbg_tc1 1e-5 vbg_tc2 -2e-7 top_offset -0.003
@@ -41,6 +41,16 @@ set fit_cases {
     no_data        fit_no_codes       fail                                                  0
     missing_figure fit_no_margin      fail                                                  0
     negative_cap   fit_negative_cap   fail                                                  0
+}
+
+# Model cases on the nominal fit: figure, expected value, relative tolerance.
+# The injection is C 1.4 V / I in 1 ns steps; Io is Vbg less 3 mV over R at
+# the corner's 85 C, and the static rows add the code and supply terms.
+set model_cases {
+    inject_time    inject_us          0.154     0.01
+    wake_io        io_ua              15.7235   0.001
+    static_cold    {-40.0 3.60 15}    18.8488   0.0005
+    static_hot     {125.0 2.70 0}     13.4812   0.0005
 }
 
 # Cases known to fail, with the reason; they are run and reported, and do not fail the suite
@@ -128,6 +138,41 @@ foreach {name input expected tolerance} $fit_cases {
         }
     }
     report fit $name $good $seen
+}
+
+# The model on the nominal fit, compiled and run in build/unit
+set unit_dir [file join $root build unit]
+file mkdir $unit_dir
+set model_figures [dict create]
+set model_error ""
+if {[catch {
+    exec tclsh $fit [file join $cases fit_nominal] [file join $unit_dir hurvane_params.svh]
+    exec iverilog -g2012 -I $unit_dir -o [file join $unit_dir hurvane.vvp] \
+        [file join $root model hurvane.sv] [file join $root model hurvane_tb.sv]
+    set output [exec vvp -n [file join $unit_dir hurvane.vvp] +mode=wake]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set model_figures $name $value
+    }
+    set static [file join $unit_dir io_static.dat]
+    exec vvp -n [file join $unit_dir hurvane.vvp] +mode=static +out=$static
+    set handle [open $static r]
+    foreach line [lrange [split [string trim [read $handle]] "\n"] 1 end] {
+        dict set model_figures [lrange $line 0 2] [lindex $line 3]
+    }
+    close $handle
+} message]} {
+    set model_error $message
+}
+foreach {name figure expected tolerance} $model_cases {
+    if {$model_error ne ""} {
+        report model $name 0 "failed: $model_error"
+    } elseif {![dict exists $model_figures $figure]} {
+        report model $name 0 "no figure $figure"
+    } else {
+        set value [dict get $model_figures $figure]
+        set good [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+        report model $name $good "$value (expected $expected)"
+    }
 }
 
 puts "$passed passed, $failed failed, $missed listed misses"
