@@ -51,10 +51,10 @@ module hurvane (
     real temperature_c;
 
     // Loop constants from the crossover and the margin (two-pole loop)
-    real zeta, natural_frequency, vi_pole;
+    real zeta, natural_frequency, vi_zeta, vi_natural_frequency;
 
     // Wake state
-    real vg, core, core_rate, vi_level, time_since_trip, inject_time;
+    real vg, core, core_rate, vi_level, vi_rate, time_since_trip, inject_time;
     reg  injecting, tripped;
 
     function real zeta_from_margin(input real margin_deg);
@@ -72,6 +72,12 @@ module hurvane (
             end
             zeta_from_margin = 0.5 * (low + high);
         end
+    endfunction
+
+    // Natural frequency (rad/s) of a two-pole loop from its crossover
+    function real natural_from_crossover(input real unity_gain_hz, input real damping);
+        natural_from_crossover = 2.0 * pi * unity_gain_hz
+                                 / $sqrt($sqrt(1.0 + 4.0 * damping ** 4) - 2.0 * damping ** 2);
     endfunction
 
     // Static Io at a temperature, supply and code
@@ -94,6 +100,7 @@ module hurvane (
             core            = 0.0;
             core_rate       = 0.0;
             vi_level        = 0.0;
+            vi_rate         = 0.0;
             time_since_trip = 0.0;
             inject_time     = 0.0;
             injecting       = 1'b0;
@@ -104,10 +111,10 @@ module hurvane (
 
     initial begin
         temperature_c     = corner_temperature_c;
-        zeta              = zeta_from_margin(core_phase_margin_deg);
-        natural_frequency = 2.0 * pi * core_unity_gain_hz
-                            / $sqrt($sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta ** 2);
-        vi_pole           = 2.0 * pi * vi_unity_gain_hz;
+        zeta                 = zeta_from_margin(core_phase_margin_deg);
+        natural_frequency    = natural_from_crossover(core_unity_gain_hz, zeta);
+        vi_zeta              = zeta_from_margin(vi_phase_margin_deg);
+        vi_natural_frequency = natural_from_crossover(vi_unity_gain_hz, vi_zeta);
         power_down;
     end
 
@@ -135,8 +142,9 @@ module hurvane (
             end
 
             if (tripped) begin
-                // The load's filtered gate starts from the bypassed state, so the
-                // loop's target returns with the filter's time constant.
+                // The second-stage load's filtered gate is still high at the
+                // trip, so the loop's target returns with the filter's time
+                // constant.
                 target          = 1.0 - $exp(-time_since_trip / filter_time_constant);
                 acceleration    = natural_frequency ** 2 * (target - core)
                                   - 2.0 * zeta * natural_frequency * core_rate;
@@ -145,7 +153,12 @@ module hurvane (
                 time_since_trip = time_since_trip + time_step;
             end
 
-            vi_level = vi_level + (core - vi_level) * vi_pole * time_step;
+            // TOP follows Vbg through the V-I loop, and the mirror passes no
+            // negative current
+            acceleration = vi_natural_frequency ** 2 * (core - vi_level)
+                           - 2.0 * vi_zeta * vi_natural_frequency * vi_rate;
+            vi_rate      = vi_rate + acceleration * time_step;
+            vi_level     = vi_level + vi_rate * time_step;
             if (vi_level < 0.0) vi_level = 0.0;
             IO = vi_level * io_static(temperature_c, VDD, TRIM);
         end
