@@ -645,8 +645,9 @@ bypass has had only 0.2 us to pull it down from VDD. The load then passes
 little current, and DRIVE cannot rise until VBL has relaxed through the
 4 MOhm filter. The model now lets the core loop's target return with the
 filter's time constant, which the block deck measures as the RC of VBL's
-admittance (1.01, 1.61 and 0.52 us). The model bench reads 4.54, 6.96 and
+admittance (1.01, 1.61 and 0.52 us). The model bench reads 4.53, 6.95 and
 2.16 us against 5.85, 8.69 and 4.71 us (model, tt, ss_cold and ff_hot).
+Io agrees within 0.1% at every corner.
 
 13.2 The wake at ff_hot (open)
 ------------------------------
@@ -655,11 +656,13 @@ At ff_hot the filter has relaxed within about 1.5 us, but DRIVE falls to
 about 1.1 V after the trip and climbs to its 1.83 V operating point at about
 0.3 V/us over 2.5 us, against 1.0 to 1.48 V at tt (development copy of the
 wake bench). No block run of the model bench gives that rate, so the model
-is 54% fast at ff_hot and 22% fast at tt, and the model_wake row is missed
-at both. Two other forms were tried in the development script and dropped,
-because each moved the error from one corner to another: a natural
-frequency equal to the crossover (35% fast at tt, 12% at ff_hot) and a loop
-speed that follows the core current above the amplifier's bias floor.
+is 54% fast at ff_hot, 22.6% at tt and 20.1% at ss_cold, and the model_wake
+row is missed at every corner. Two other forms were tried in the
+development script and dropped, because each moved the error from one
+corner to another: a natural frequency equal to the crossover (35% fast at
+tt, 12% at ff_hot), and a loop speed that follows the amplifier's bias above
+its floor, whose share of the bias the operating point gives as 0.30 to
+0.36 (at best 22, 20 and 27% fast).
 
 13.3 The injector sweep did not end
 -----------------------------------

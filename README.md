@@ -208,9 +208,9 @@ The project is laid out as follows.
 
 ## 7 Open items
 
-The datasheet is not written yet. The real-number model wakes 22% and 54%
-faster than the transistors at tt and ff_hot, outside the 20% of the
-model_wake row (design notes, section 13.2). The trim's spare step is out of
+The datasheet is not written yet. The real-number model wakes 22.6%,
+20.1% and 54% faster than the transistors at tt, ss_cold and ff_hot, outside
+the 20% of the model_wake row (design notes, section 13.2). The trim's spare step is out of
 reach by analysis. The OTA tail misses its 100 mV saturation margin at
 the fast, hot, low-supply corner and at three other crossings, Io pulses to
 about twice its value for a few tens of nanoseconds when EN falls, and three
