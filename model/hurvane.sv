@@ -44,7 +44,7 @@ module hurvane (
     // Integration step
     parameter real time_step             = 1.0e-9;    // s
 
-    localparam real pi        = 3.14159265358979;
+    localparam real pi          = 3.14159265358979;
     localparam real centre_code = 7.0;
 
     // Temperature, set by a testbench between runs
@@ -57,6 +57,7 @@ module hurvane (
     real vg, core, core_rate, vi_level, vi_rate, time_since_trip, inject_time;
     reg  injecting, tripped;
 
+    // Damping of a two-pole loop from its phase margin, by bisection
     function real zeta_from_margin(input real margin_deg);
         real low, high, middle, margin;
         integer step;
