@@ -683,7 +683,7 @@ With the tenth-size injector planted in a copy of the project
 3.15 uA of injector current, and the model's injection takes 1.30, 1.97 and
 1.33 us against 0.13, 0.20 and 0.13 us without the fault (model, tt,
 ss_cold and ff_hot). The transistors still wake in 6.02, 9.26 and 5.01 us
-and the model in 5.70, 8.73 and 3.36 us, so no wake row on either sees the
+and the model in 5.70, 8.72 and 3.35 us, so no wake row on either sees the
 fault. The project row model_inject_time holds the model's injection to the
 start-up's 0.5 us budget, and the fault injector_tenth_model fails it at
 every corner.
