@@ -12,7 +12,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-png schematics schematic-pictures wake test unit signoff crossings trim-mc clean
+.PHONY: all netlists layout layout-png schematics schematic-pictures wake test unit signoff crossings trim-mc records clean
 
 all: wake
 
@@ -80,6 +80,19 @@ trim-mc: netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim -j 6 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 \
 	    > build/trim_mc.log 2>&1; status=$$?; cat build/trim_mc.log; exit $$status
+
+# Model records: the model bench at the three corners, then the model's Io
+# over temperature, supply and code, its wake and its wake after supply ramps.
+# signoff sim exits 1 when a row is missed, so its status is not used here;
+# records.tcl stops on any corner that has no fit.
+RECORDS := build/records
+
+records: netlists layout
+	@mkdir -p $(RECORDS)
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 \
+	    --out $(RECORDS)/signoff > $(RECORDS)/model.log 2>&1
+	cat $(RECORDS)/model.log
+	tclsh model/records.tcl $(RECORDS)/signoff/spec/model $(RECORDS)
 
 # Tests
 unit:

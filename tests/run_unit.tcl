@@ -7,6 +7,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set settle [file join $root scripts settle.tcl]
+set fit [file join $root model fit.tcl]
 
 # Case table: name, input, expected figure (or "fail"), relative tolerance
 set settle_cases {
@@ -21,6 +22,35 @@ set settle_cases {
     garbled_number       settle_garbled.dat        fail   0
     missing_column       settle_no_column.dat      fail   0
     missing_file         settle_absent.dat         fail   0
+}
+
+# Fit cases: name, input folder, expected parameters (or "fail"), relative tolerance
+set fit_cases {
+    nominal        fit_nominal        {corner_temperature_c 85 gate_line_drop 1.4 inject_current 32e-6 vg_capacitance 3.5e-12
+                                       filter_time_constant 1e-6 core_unity_gain_hz 250e3
+                                       core_phase_margin_deg 60 vi_unity_gain_hz 5.5e6
+                                       vbg_27 1.2 vbg_tc1 1e-5 vbg_tc2 -2e-7 top_offset -0.003
+                                       string_resistance_27 75e3 string_tc1 2e-4 string_tc2 1e-6
+                                       trim_step_ratio 1.02 line_regulation 1e-3
+                                       trim_step_max_pct 2.0}                               0.001
+    step_first     fit_step_first     {trim_step_max_pct 3.0}                               0.001
+    step_last      fit_step_last      {trim_step_max_pct 3.0}                               0.001
+    step_fall      fit_step_fall      {trim_step_max_pct 2.9126}                            0.001
+    missing_file   fit_missing_line   fail                                                  0
+    garbled_number fit_garbled_temp   fail                                                  0
+    no_data        fit_no_codes       fail                                                  0
+    missing_figure fit_no_margin      fail                                                  0
+    negative_cap   fit_negative_cap   fail                                                  0
+}
+
+# Model cases on the nominal fit: figure, expected value, relative tolerance.
+# The injection is C 1.4 V / I in 1 ns steps; Io is Vbg less 3 mV over R at
+# the corner's 85 C, and the static rows add the code and supply terms.
+set model_cases {
+    inject_time    inject_us          0.154     0.01
+    wake_io        io_ua              15.7235   0.001
+    static_cold    {-40.0 3.60 15}    18.8488   0.0005
+    static_hot     {125.0 2.70 0}     13.4812   0.0005
 }
 
 # Cases known to fail, with the reason; they are run and reported, and do not fail the suite
@@ -40,6 +70,21 @@ proc run_settle {path} {
 set passed 0
 set failed 0
 set missed 0
+
+# One line for each case; a listed miss does not fail the suite
+proc report {script name good seen} {
+    global passed failed missed known_misses
+    if {$good} {
+        incr passed
+        puts [format "pass  %-6s %-20s %s" $script $name $seen]
+    } elseif {[dict exists $known_misses $name]} {
+        incr missed
+        puts [format "miss  %-6s %-20s %s (listed: %s)" $script $name $seen [dict get $known_misses $name]]
+    } else {
+        incr failed
+        puts [format "FAIL  %-6s %-20s %s" $script $name $seen]
+    }
+}
 foreach {name input expected tolerance} $settle_cases {
     lassign [run_settle [file join $cases $input]] status value
     if {$expected eq "fail"} {
@@ -49,15 +94,84 @@ foreach {name input expected tolerance} $settle_cases {
         set good [expr {$status eq "ok" && abs($value - $expected) <= $tolerance * abs($expected)}]
         set seen [expr {$status eq "ok" ? "$value (expected $expected)" : "failed: $value"}]
     }
-    if {$good} {
-        incr passed
-        puts [format "pass  settle %-20s %s" $name $seen]
-    } elseif {[dict exists $known_misses $name]} {
-        incr missed
-        puts [format "miss  settle %-20s %s (listed: %s)" $name $seen [dict get $known_misses $name]]
+    report settle $name $good $seen
+}
+
+proc run_fit {folder} {
+    global fit
+    set out [file join [file dirname $folder] fit_test_params.svh]
+    set status [catch {exec tclsh $fit $folder $out 2>@1} output]
+    file delete -force $out
+    if {$status} {
+        return [list fail $output]
+    }
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return [list ok $figures]
+}
+
+foreach {name input expected tolerance} $fit_cases {
+    lassign [run_fit [file join $cases $input]] status value
+    if {$expected eq "fail"} {
+        set good [expr {$status eq "fail"}]
+        set seen [expr {$good ? "failed as it must" : "gave a fit"}]
+    } elseif {$status ne "ok"} {
+        set good 0
+        set seen "failed: $value"
     } else {
-        incr failed
-        puts [format "FAIL  settle %-20s %s" $name $seen]
+        set good 1
+        set seen "all [expr {[llength $expected] / 2}] parameters within [expr {$tolerance * 100}]%"
+        foreach {parameter wanted} $expected {
+            if {![dict exists $value $parameter]} {
+                set good 0
+                set seen "no $parameter"
+                break
+            }
+            set got [dict get $value $parameter]
+            if {abs($got - $wanted) > $tolerance * abs($wanted)} {
+                set good 0
+                set seen "$parameter = $got (expected $wanted)"
+                break
+            }
+        }
+    }
+    report fit $name $good $seen
+}
+
+# The model on the nominal fit, compiled and run in build/unit
+set unit_dir [file join $root build unit]
+file mkdir $unit_dir
+set model_figures [dict create]
+set model_error ""
+if {[catch {
+    exec tclsh $fit [file join $cases fit_nominal] [file join $unit_dir hurvane_params.svh]
+    exec iverilog -g2012 -I $unit_dir -o [file join $unit_dir hurvane.vvp] \
+        [file join $root model hurvane.sv] [file join $root model hurvane_tb.sv]
+    set output [exec vvp -n [file join $unit_dir hurvane.vvp] +mode=wake]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set model_figures $name $value
+    }
+    set static [file join $unit_dir io_static.dat]
+    exec vvp -n [file join $unit_dir hurvane.vvp] +mode=static +out=$static
+    set handle [open $static r]
+    foreach line [lrange [split [string trim [read $handle]] "\n"] 1 end] {
+        dict set model_figures [lrange $line 0 2] [lindex $line 3]
+    }
+    close $handle
+} message]} {
+    set model_error $message
+}
+foreach {name figure expected tolerance} $model_cases {
+    if {$model_error ne ""} {
+        report model $name 0 "failed: $model_error"
+    } elseif {![dict exists $model_figures $figure]} {
+        report model $name 0 "no figure $figure"
+    } else {
+        set value [dict get $model_figures $figure]
+        set good [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+        report model $name $good "$value (expected $expected)"
     }
 }
 
