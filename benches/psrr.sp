@@ -22,6 +22,8 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .csparam r2a = 95.5e3
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let i_core = (v(xdut.vbg) - v(xdut.va))/r2a
 if i_core > 1e-6
@@ -31,6 +33,8 @@ if i_core > 1e-6
   meas ac psrr_10khz_db find io_db at=10e3
   meas ac psrr_1mhz_db find io_db at=1e6
   meas ac psrr_peak_db max io_db
+  let io_ua_per_v = abs(i(vio))*1e6
+  wrdata psrr.dat io_ua_per_v io_db
 else
   echo "core dead: no supply rejection figure"
 end
