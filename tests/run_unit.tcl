@@ -7,6 +7,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set settle [file join $root scripts settle.tcl]
+set table_script [file join $root scripts datasheet_table.tcl]
 
 # Case table: name, input, expected figure (or "fail"), relative tolerance
 set settle_cases {
@@ -58,6 +59,95 @@ foreach {name input expected tolerance} $settle_cases {
     } else {
         incr failed
         puts [format "FAIL  settle %-20s %s" $name $seen]
+    }
+}
+
+# Datasheet table: inputs, then row, column and expected cell (or "fail").
+# Where a worst is picked, the two values come in both orders.
+set table_cases {
+    known_table      {datasheet_known.csv}
+                     {vbg_drift tt 7.167  vbg_drift ff_hot 6.68  vbg_drift status met
+                      idd tt 53  idd ss_cold {}  idd status met
+                      core_pm ss_cold 44  core_pm status missed
+                      wake_fast status {missed, stretch: the core loop's*}
+                      inject_pulses_low_supply ff_hot 1  inject_pulses_low_supply tt {}
+                      inject_pulses_low_supply unit {pulses, 2.7 V}
+                      line_reg status {not in this run}  model_wake status {pending: *}
+                      wake_mc unit {us, 10 samples}  io_typ limit {15.52 to 16.48}
+                      inject_pulses limit {exactly 1}  core_pm limit {≥ 45}}
+    max_rising       {datasheet_max_rising.csv}   {wake tt {6 (2 values, 4 to 6)}}
+    max_falling      {datasheet_max_falling.csv}  {wake tt {6 (2 values, 4 to 6)}}
+    min_rising       {datasheet_min_rising.csv}   {core_pm tt {50 (2 values, 50 to 60)}}
+    min_falling      {datasheet_min_falling.csv}  {core_pm tt {50 (2 values, 50 to 60)}}
+    range_rising     {datasheet_range_rising.csv} {io_corners tt {13 (2 values, 13 to 18)}}
+    range_falling    {datasheet_range_falling.csv} {io_corners tt {13 (2 values, 13 to 18)}}
+    two_runs_clash   {datasheet_known.csv datasheet_known_copy/spec/values.csv} fail
+    given_twice      {datasheet_known.csv datasheet_known.csv} fail
+    garbled_value    {datasheet_garbled_value.csv} fail
+    short_line       {datasheet_short_line.csv}   fail
+    bad_header       {datasheet_bad_header.csv}   fail
+    unknown_row      {datasheet_unknown_row.csv}  fail
+    wrong_unit       {datasheet_wrong_unit.csv}   fail
+    missing_file     {datasheet_absent.csv}       fail
+    garbled_limits   {-limits datasheet_garbled.toml datasheet_known.csv} fail
+    missing_pending  {-pending datasheet_absent_pending datasheet_known.csv} fail
+}
+set table_columns {limit unit tt ss_cold ff_hot netlist run status}
+
+# Cells of one row of the generated list tables
+proc table_cells {path row} {
+    set handle [open $path r]
+    fconfigure $handle -encoding utf-8
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set start [lsearch -exact $lines "   * - ``$row``"]
+    if {$start < 0} {
+        return ""
+    }
+    set cells {}
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$start + 8}]] {
+        if {![regexp {^     -(?: (.*))?$} $line -> text]} {
+            return ""
+        }
+        lappend cells $text
+    }
+    return $cells
+}
+
+set output_path [file join [file dirname $cases] .. build unit_characteristics.rst]
+file mkdir [file dirname $output_path]
+foreach {name inputs expected} $table_cases {
+    set paths [lmap input $inputs {expr {[string index $input 0] eq "-" ? $input : [file join $cases $input]}}]
+    file delete $output_path
+    set status [catch {exec tclsh $table_script -date 2026-12-25 -out $output_path {*}$paths 2>@1} output]
+    if {$expected eq "fail"} {
+        set good [expr {$status != 0 && ![file exists $output_path]}]
+        set seen [expr {$good ? "failed as it must" : "gave a table"}]
+    } elseif {$status != 0} {
+        set good 0
+        set seen "failed: $output"
+    } else {
+        set good 1
+        set seen "[expr {[llength $expected] / 3}] cells as expected"
+        foreach {row column text} $expected {
+            set cells [table_cells $output_path $row]
+            set cell [lindex $cells [lsearch -exact $table_columns $column]]
+            if {[llength $cells] != 8 || ![string match $text $cell]} {
+                set good 0
+                set seen "$row $column is '$cell', not '$text'"
+                break
+            }
+        }
+    }
+    if {$good} {
+        incr passed
+        puts [format "pass  table  %-20s %s" $name $seen]
+    } elseif {[dict exists $known_misses $name]} {
+        incr missed
+        puts [format "miss  table  %-20s %s (listed: %s)" $name $seen [dict get $known_misses $name]]
+    } else {
+        incr failed
+        puts [format "FAIL  table  %-20s %s" $name $seen]
     }
 }
 
