@@ -10,7 +10,8 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-png schematics wake test unit signoff crossings trim-mc clean
+.PHONY: all netlists layout layout-png schematics wake test unit signoff crossings trim-mc \
+        plots plot-runs replot model-plots datasheet-table clean
 
 all: wake
 
@@ -67,6 +68,45 @@ trim-mc: netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim -j 6 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 \
 	    > build/trim_mc.log 2>&1; status=$$?; cat build/trim_mc.log; exit $$status
+
+# Plots for the datasheet
+PLOT_BENCHES := wake drift trim line psrr
+PLOT_CORNERS := tt,ss_cold,ff_hot
+PLOT_SCRIPTS := wake drift trim_temp trim_steps line psrr
+MODEL_PLOTS  := model_io model_wake
+PNG_LIMIT    := 150000
+
+plots: plot-runs
+	$(MAKE) --no-print-directory replot
+
+# One bench at a time on two cores, without mismatch samples. Every row is
+# judged at all three corners here, so io_typ misses at ss_cold and ff_hot and
+# signoff exits 1; the exit status is therefore not used, and scripts/plot_data.tcl
+# fails on any figure or waveform that a run did not leave.
+plot-runs: netlists layout
+	@for bench in $(PLOT_BENCHES); do \
+	    echo "plots: signoff sim $$bench at $(PLOT_CORNERS), log build/plots_$$bench.log"; \
+	    $(SIGNOFF) sim -j 2 $(CONFIG) $$bench --corner $(PLOT_CORNERS) --samples 0 \
+	        > build/plots_$$bench.log 2>&1; \
+	    grep '^row .* missed' build/plots_$$bench.log || true; \
+	done
+
+replot:
+	tclsh scripts/plot_data.tcl bench build/signoff build/plots
+	@made="make plots, $$(date -u -r build/signoff/hurvane.sim.wake/spec/values.csv +%F)"; \
+	for plot in $(PLOT_SCRIPTS); do \
+	    gnuplot -e "data='build/plots'; made='$$made'" scripts/plot_$$plot.gp || exit 1; \
+	done
+	@tclsh scripts/png_sizes.tcl $(PNG_LIMIT) $(PLOT_SCRIPTS:%=doc/%.png) doc/core_layout.png doc/amp_pair_layout.png
+
+# The model's records come from make records, which must run first
+model-plots:
+	tclsh scripts/plot_data.tcl model build/records build/plots
+	@made="make model-plots, $$(date -u -r build/records +%F)"; \
+	for plot in $(MODEL_PLOTS); do \
+	    gnuplot -e "data='build/plots'; made='$$made'" scripts/plot_$$plot.gp || exit 1; \
+	done
+	@tclsh scripts/png_sizes.tcl $(PNG_LIMIT) $(MODEL_PLOTS:%=doc/%.png)
 
 # Tests
 unit:
