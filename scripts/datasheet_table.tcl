@@ -214,6 +214,44 @@ proc run_name {path} {
     return "signoff run $name"
 }
 
+# One CSV line; fields in double quotes may hold commas and doubled quotes
+proc split_csv {line where} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set index 0} {$index < $length} {incr index} {
+        set char [string index $line $index]
+        if {$quoted} {
+            if {$char eq "\""} {
+                if {[string index $line [expr {$index + 1}]] eq "\""} {
+                    append field "\""
+                    incr index
+                } else {
+                    set quoted 0
+                }
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\""} {
+            if {$field ne ""} {
+                fail "$where: a quote inside a field"
+            }
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        fail "$where: unterminated quote"
+    }
+    lappend fields $field
+    return $fields
+}
+
 proc read_values {path units} {
     set lines [split [string trim [read_text $path]] "\n"]
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
@@ -224,7 +262,7 @@ proc read_values {path units} {
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set fields [split [string trim $line] ","]
+        set fields [split_csv [string trim $line] "$path line $line_number"]
         if {[llength $fields] != 5} {
             fail "$path line $line_number: [llength $fields] fields, not 5"
         }
@@ -390,7 +428,7 @@ foreach path $inputs {
     lappend runs [run_name $path]
     lappend dates [clock format [file mtime $path] -format %Y-%m-%d -gmt 1]
     foreach value $values {
-        set corner [lindex [dict get $value where] 0]
+        set corner [lindex [split [dict get $value where] ", "] 0]
         set key [list [dict get $value row] $corner]
         if {[dict exists $figures $key]} {
             set other [dict get [lindex [dict get $figures $key] 0] path]

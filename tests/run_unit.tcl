@@ -74,7 +74,8 @@ set table_cases {
                       inject_pulses_low_supply unit {pulses, 2.7 V}
                       line_reg status {not in this run}  model_wake status {pending: *}
                       wake_mc unit {us, 10 samples}  io_typ limit {15.52 to 16.48}
-                      inject_pulses limit {exactly 1}  core_pm limit {≥ 45}}
+                      inject_pulses limit {exactly 1}  core_pm limit {≥ 45}
+                      vbg_mismatch tt 0.006139  vbg_mismatch status met}
     max_rising       {datasheet_max_rising.csv}   {wake tt {6 (2 values, 4 to 6)}}
     max_falling      {datasheet_max_falling.csv}  {wake tt {6 (2 values, 4 to 6)}}
     min_rising       {datasheet_min_rising.csv}   {core_pm tt {50 (2 values, 50 to 60)}}
@@ -85,6 +86,7 @@ set table_cases {
     given_twice      {datasheet_known.csv datasheet_known.csv} fail
     garbled_value    {datasheet_garbled_value.csv} fail
     short_line       {datasheet_short_line.csv}   fail
+    open_quote       {datasheet_open_quote.csv}   fail
     bad_header       {datasheet_bad_header.csv}   fail
     unknown_row      {datasheet_unknown_row.csv}  fail
     wrong_unit       {datasheet_wrong_unit.csv}   fail
