@@ -108,6 +108,12 @@ model-plots:
 	done
 	@tclsh scripts/png_sizes.tcl $(PNG_LIMIT) $(MODEL_PLOTS:%=doc/%.png)
 
+# Characteristics table of the datasheet, from a run's figures
+VALUES ?= build/signoff/hurvane/spec/values.csv
+
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(VALUES)
+
 # Tests
 unit:
 	tclsh tests/run_unit.tcl

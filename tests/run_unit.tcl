@@ -75,7 +75,8 @@ set table_cases {
                       line_reg status {not in this run}  model_wake status {pending: *}
                       wake_mc unit {us, 10 samples}  io_typ limit {15.52 to 16.48}
                       inject_pulses limit {exactly 1}  core_pm limit {≥ 45}
-                      vbg_mismatch tt 0.006139  vbg_mismatch status met}
+                      vbg_mismatch tt 0.006139  vbg_mismatch status met
+                      idd parameter {supply current with Io delivered*}}
     max_rising       {datasheet_max_rising.csv}   {wake tt {6 (2 values, 4 to 6)}}
     max_falling      {datasheet_max_falling.csv}  {wake tt {6 (2 values, 4 to 6)}}
     min_rising       {datasheet_min_rising.csv}   {core_pm tt {50 (2 values, 50 to 60)}}
@@ -94,7 +95,7 @@ set table_cases {
     garbled_limits   {-limits datasheet_garbled.toml datasheet_known.csv} fail
     missing_pending  {-pending datasheet_absent_pending datasheet_known.csv} fail
 }
-set table_columns {limit unit tt ss_cold ff_hot netlist run status}
+set table_columns {parameter limit unit tt ss_cold ff_hot netlist run status}
 
 # Cells of one row of the generated list tables
 proc table_cells {path row} {
@@ -107,7 +108,7 @@ proc table_cells {path row} {
         return ""
     }
     set cells {}
-    foreach line [lrange $lines [expr {$start + 1}] [expr {$start + 8}]] {
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$start + 9}]] {
         if {![regexp {^     -(?: (.*))?$} $line -> text]} {
             return ""
         }
@@ -134,7 +135,7 @@ foreach {name inputs expected} $table_cases {
         foreach {row column text} $expected {
             set cells [table_cells $output_path $row]
             set cell [lindex $cells [lsearch -exact $table_columns $column]]
-            if {[llength $cells] != 8 || ![string match $text $cell]} {
+            if {[llength $cells] != 9 || ![string match $text $cell]} {
                 set good 0
                 set seen "$row $column is '$cell', not '$text'"
                 break

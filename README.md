@@ -11,6 +11,10 @@ threshold, and the cell then draws no current.
 Every device is a g5v0d10v5 transistor, a pnp_05v5, or a kit resistor or
 capacitor of sky130A.
 
+The Hurvane datasheet (listed in section 6) gives the pins, every row of the
+specification with its figures and the run that made them, typical curves,
+operation, the trim code table and the layout.
+
 ## 1 Block diagram
 
 The signal path is shown below.
@@ -123,6 +127,9 @@ below:
 | `make layout-png` | renders each drawn cell to `doc/CELL_layout.png` in the kit's KLayout colours |
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges, once, outside CI (`signoff/crossings/`) |
 | `make trim-mc` | the trim bench with 30 mismatch samples at ss_cold and ff_hot, outside CI |
+| `make plots` | the wake, drift, trim, line and psrr benches at the three corners, drawn with gnuplot into `doc/*.png` (several minutes) |
+| `make model-plots` | the model's curves from `build/records` (written by `make records`) into `doc/model_*.png` |
+| `make datasheet-table` | the datasheet's characteristics table from a run's `spec/values.csv` (`VALUES=...`, by default the full run's) |
 
 The project needs these tools on the PATH: `signoff`, xschem, ngspice, Magic,
 Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
@@ -130,7 +137,8 @@ Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
 LVS, and Icarus Verilog will serve the model, which is not built yet;
 `.ci/run` checks for every one of them. `make layout-png` also needs
 KLayout's Python module (`$PYTHON_EXE`), and `make crossings` and
-`make trim-mc` are long runs outside CI. `.ci/run` runs the whole check from
+`make trim-mc` are long runs outside CI. `make plots` needs gnuplot (Debian's
+`gnuplot-nox`), which `.ci/run` installs where it is missing. `.ci/run` runs the whole check from
 a clean clone with an empty home folder, then `signoff run` on each drawn
 cell's own configuration, and prints its time.
 
@@ -194,14 +202,19 @@ The project is laid out as follows.
 | `layout/*.tcl` | Magic scripts that draw the drawn cells (the bandgap core and the amplifier's input pair), run by `make layout` |
 | `scripts/layout_png.py` | picture of a drawn cell for `doc/`, run by `make layout-png` |
 | `signoff/` | the specification's locked limits, the sign-off configurations (the whole IP, and each drawn cell alone) and the pending list |
+| `scripts/plot_data.tcl`, `scripts/plot_*.gp` | bench runs and model records reshaped and drawn for the datasheet by `make plots` and `make model-plots` |
+| `scripts/png_sizes.tcl` | size check of the pictures in `doc/` |
+| `scripts/datasheet_table.tcl` | the characteristics table, `doc/characteristics.rst`, typed out from a run's figures and the two TOML files |
 | `tests/` | tests of the measurement scripts and the planted faults |
+| `doc/datasheet.rst` | the datasheet, with its generated table `doc/characteristics.rst` and curves `doc/*.png` |
+| `doc/characteristics_notes` | the reasons that the table gives for stretch rows that are missed |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met while building, with causes and fixes |
 
 ## 7 Open items
 
-The model and the datasheet are not built yet, and the trim's spare step is
-out of reach by analysis. The OTA tail misses its 100 mV saturation margin at
+The model is not built yet, and the trim's spare step is out of reach by
+analysis. The OTA tail misses its 100 mV saturation margin at
 the fast, hot, low-supply corner and at three other crossings, Io pulses to
 about twice its value for a few tens of nanoseconds when EN falls, and three
 faults found by the review of the start-up are still open. Each is a row of `signoff/pending`
