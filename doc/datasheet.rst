@@ -216,7 +216,7 @@ by 0.056% from 3.3 to 3.6 V at ss_cold.
    :alt: Io per volt of supply ripple against frequency at three corners
 
 The figure gives the AC change of Io per volt on VDD. Below 1 kHz it is 8 to
-12 nA/V. It rises from a few kilohertz, reaches 1.16, 1.32 and 1.02 uA/V at
+12 nA/V. It has doubled by 7 to 10 kHz, reaches 1.16, 1.32 and 1.02 uA/V at
 1 MHz (-22.8, -21.7 and -23.9 dB against 16 uA/V at tt, ss_cold and ff_hot),
 and peaks at 3.3, 4.2 and 3.4 uA/V between 4.5 and 6.3 MHz.
 
@@ -244,9 +244,9 @@ after which the start-up draws no current. Io is within 2% of its final value
 within the wake row's time. After a 1 us power-down the next wake is the
 rewake row, and exactly one injection occurs after each rise of EN.
 
-With EN low, vg and the mirror gate are held at VDD, DRIVE, the amplifier's
+With EN low, vg and the mirror gate are held at VDD. DRIVE, the amplifier's
 first-stage outputs, its common source, the cascode gate and the OTA output
-are held at VSS, the trim switches are open and the start-up latch is armed.
+are held at VSS. The trim switches are open and the start-up latch is armed.
 The supply current is then the ipd row. When EN falls, Io rises for 8 to
 32 ns before it decays (section 6).
 

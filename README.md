@@ -127,7 +127,7 @@ below:
 | `make layout-png` | renders each drawn cell to `doc/CELL_layout.png` in the kit's KLayout colours |
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges, once, outside CI (`signoff/crossings/`) |
 | `make trim-mc` | the trim bench with 30 mismatch samples at ss_cold and ff_hot, outside CI |
-| `make plots` | the wake, drift, trim, line and psrr benches at the three corners, drawn with gnuplot into `doc/*.png` (several minutes) |
+| `make plots` | the wake, drift, trim, line and psrr benches at the three corners, drawn with gnuplot into `doc/*.png` (several minutes, outside CI) |
 | `make model-plots` | the model's curves from `build/records` (written by `make records`) into `doc/model_*.png` |
 | `make datasheet-table` | the datasheet's characteristics table from a run's `spec/values.csv` (`VALUES=...`, by default the full run's) |
 
@@ -137,10 +137,11 @@ Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
 LVS, and Icarus Verilog will serve the model, which is not built yet;
 `.ci/run` checks for every one of them. `make layout-png` also needs
 KLayout's Python module (`$PYTHON_EXE`), and `make crossings` and
-`make trim-mc` are long runs outside CI. `make plots` needs gnuplot (Debian's
-`gnuplot-nox`), which `.ci/run` installs where it is missing. `.ci/run` runs the whole check from
-a clean clone with an empty home folder, then `signoff run` on each drawn
-cell's own configuration, and prints its time.
+`make trim-mc` are long runs outside CI. `make plots` runs outside CI too and
+needs gnuplot (Debian's `gnuplot-nox`), which `.ci/run` installs where it is
+missing. `.ci/run` runs the whole check from a clean clone with an empty home
+folder, then `signoff run` on each drawn cell's own configuration, and prints
+its time.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -204,7 +205,7 @@ The project is laid out as follows.
 | `signoff/` | the specification's locked limits, the sign-off configurations (the whole IP, and each drawn cell alone) and the pending list |
 | `scripts/plot_data.tcl`, `scripts/plot_*.gp` | bench runs and model records reshaped and drawn for the datasheet by `make plots` and `make model-plots` |
 | `scripts/png_sizes.tcl` | size check of the pictures in `doc/` |
-| `scripts/datasheet_table.tcl` | the characteristics table, `doc/characteristics.rst`, typed out from a run's figures and the two TOML files |
+| `scripts/datasheet_table.tcl` | the characteristics table, `doc/characteristics.rst`, typed out from a run's figures, the limits, the configuration and the pending list |
 | `tests/` | tests of the measurement scripts and the planted faults |
 | `doc/datasheet.rst` | the datasheet, with its generated table `doc/characteristics.rst` and curves `doc/*.png` |
 | `doc/characteristics_notes` | the reasons that the table gives for stretch rows that are missed |
@@ -214,8 +215,8 @@ The project is laid out as follows.
 ## 7 Open items
 
 The model is not built yet, and the trim's spare step is out of reach by
-analysis. The OTA tail misses its 100 mV saturation margin at
-the fast, hot, low-supply corner and at three other crossings, Io pulses to
+analysis. The OTA tail misses its 100 mV saturation margin at the fast, hot,
+low-supply corner and at three other crossings, Io pulses to
 about twice its value for a few tens of nanoseconds when EN falls, and three
 faults found by the review of the start-up are still open. Each is a row of `signoff/pending`
 with its reason. Of the stretch rows, the wake misses 3 us at every corner
