@@ -75,18 +75,19 @@ PLOT_CORNERS := tt,ss_cold,ff_hot
 PLOT_SCRIPTS := wake drift trim_temp trim_steps line psrr
 MODEL_PLOTS  := model_io model_wake
 PNG_LIMIT    := 150000
+PLOT_JOBS    ?= 2
 
 plots: plot-runs
 	$(MAKE) --no-print-directory replot
 
-# One bench at a time on two cores, without mismatch samples. Every row is
+# One bench at a time on PLOT_JOBS cores, without mismatch samples. Every row is
 # judged at all three corners here, so io_typ misses at ss_cold and ff_hot and
 # signoff exits 1; the exit status is therefore not used, and scripts/plot_data.tcl
 # fails on any figure or waveform that a run did not leave.
 plot-runs: netlists layout
 	@for bench in $(PLOT_BENCHES); do \
 	    echo "plots: signoff sim $$bench at $(PLOT_CORNERS), log build/plots_$$bench.log"; \
-	    $(SIGNOFF) sim -j 2 $(CONFIG) $$bench --corner $(PLOT_CORNERS) --samples 0 \
+	    $(SIGNOFF) sim -j $(PLOT_JOBS) $(CONFIG) $$bench --corner $(PLOT_CORNERS) --samples 0 \
 	        > build/plots_$$bench.log 2>&1; \
 	    grep '^row .* missed' build/plots_$$bench.log || true; \
 	done

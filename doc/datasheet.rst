@@ -231,8 +231,38 @@ stronger than its trip-side pull-up. With EN tied to VDD the start-up
 therefore runs as the supply comes up, however slowly it rises. The ramp
 bench ties EN and the trim code to the supply and applies a 100 us ramp, a
 1 ms ramp followed by 10 ms off and a second 1 ms ramp, and a 100 ms ramp.
-Io after each of the four rises is the startup_ramp row of the table in
-section 2.
+At each corner Io after every one of the four rises equals the wake bench's
+Io (15.84, 13.72 and 18.32 uA at tt, ss_cold and ff_hot), which is the
+startup_ramp row of the table in section 2.
+
+The supply voltage at which the latch trips on each rise is given in the
+following table (ramp bench, ``signoff sim`` at tt, ss_cold and ff_hot,
+2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10
+
+   * - Rise
+     - tt (V)
+     - ss_cold (V)
+     - ff_hot (V)
+   * - 100 us ramp
+     - 1.43
+     - 1.48
+     - 1.43
+   * - 1 ms ramp
+     - 1.40
+     - 1.45
+     - 1.34
+   * - 1 ms ramp after 10 ms at 0 V
+     - 1.39
+     - 1.45
+     - 1.34
+   * - 100 ms ramp
+     - 1.39
+     - 2.16
+     - 1.33
 
 4.2 Enable timing
 -----------------
