@@ -129,11 +129,12 @@ sample must hold unless the row names a statistic.
 
 The first cut of the table below comes from ``signoff sim`` of each bench on
 2026-12-25, on the netlists of this landing, and not from a full
-``signoff run``. The wake, drift, trim, line and psrr benches ran at all three
-corners without mismatch samples (the runs of ``make plots``), and the other
-benches ran at their rows' own corners with their samples. A row that no run
-covered is marked "not in this run". The table is regenerated from the
-release run by ``make datasheet-table``.
+``signoff run``. The drift, line and psrr benches ran at all three corners
+without mismatch samples (the runs of ``make plots``), and every other bench
+ran at its rows' own corners with their mismatch samples. A row that no run
+covered would be marked "not in this run". Where a row has several values at
+a corner, the worst is given first and the spread follows in parentheses.
+The table is regenerated from the release run by ``make datasheet-table``.
 
 .. include:: characteristics.rst
 

@@ -466,7 +466,11 @@ foreach row $rows {
         }
         set found [dict get $figures [list $name $corner]]
         set numbers {}
+        set kind samples
         foreach value $found {
+            if {![string match "* sample *" "[dict get $value where] "]} {
+                set kind values
+            }
             lappend numbers [dict get $value value]
             lappend sources [dict get $value netlist]
             lappend row_runs [dict get $value run]
@@ -478,7 +482,7 @@ foreach row $rows {
         set text [show $pick]
         if {[llength $numbers] > 1} {
             set sorted [lsort -real $numbers]
-            set text "$text ([llength $numbers] values, [show [lindex $sorted 0]] to [show [lindex $sorted end]])"
+            set text "$text ([llength $numbers] $kind, [show [lindex $sorted 0]] to [show [lindex $sorted end]])"
         }
         lappend shown $text
     }

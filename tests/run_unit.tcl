@@ -76,7 +76,8 @@ set table_cases {
                       wake_mc unit {us, 10 samples}  io_typ limit {15.52 to 16.48}
                       inject_pulses limit {exactly 1}  core_pm limit {≥ 45}
                       vbg_mismatch tt 0.006139  vbg_mismatch status met
-                      idd parameter {supply current with Io delivered*}}
+                      idd parameter {supply current with Io delivered*}
+                      io_trim_err_mc ss_cold {2.01 (2 samples, 0.57 to 2.01)}}
     max_rising       {datasheet_max_rising.csv}   {wake tt {6 (2 values, 4 to 6)}}
     max_falling      {datasheet_max_falling.csv}  {wake tt {6 (2 values, 4 to 6)}}
     min_rising       {datasheet_min_rising.csv}   {core_pm tt {50 (2 values, 50 to 60)}}
