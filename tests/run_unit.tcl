@@ -8,6 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set settle [file join $root scripts settle.tcl]
 set table_script [file join $root scripts datasheet_table.tcl]
+set plot_script [file join $root scripts plot_data.tcl]
 
 # Case table: name, input, expected figure (or "fail"), relative tolerance
 set settle_cases {
@@ -152,6 +153,53 @@ foreach {name inputs expected} $table_cases {
     } else {
         incr failed
         puts [format "FAIL  table  %-20s %s" $name $seen]
+    }
+}
+
+# Model records for the plots: records folder, bench wake folder, expected
+set plot_cases {
+    records_good        records_good        records_bench  ok
+    no_bench_wake       records_good        {}             fail
+    no_records          records_absent      records_bench  fail
+    bad_header          records_bad_header  records_bench  fail
+    short_table         records_short       records_bench  fail
+    garbled_number      records_garbled     records_bench  fail
+}
+
+set plot_out [file join [file dirname $cases] .. build unit_plots]
+foreach {name records bench expected} $plot_cases {
+    file delete -force $plot_out
+    file mkdir $plot_out
+    if {$bench ne ""} {
+        foreach path [glob [file join $cases $bench *.dat]] {
+            file copy $path $plot_out
+        }
+    }
+    set status [catch {exec tclsh $plot_script model [file join $cases $records] $plot_out 2>@1} output]
+    if {$expected eq "fail"} {
+        set good [expr {$status != 0}]
+        set seen [expr {$good ? "failed as it must" : "gave plot data"}]
+    } else {
+        set blocks 0
+        set path [file join $plot_out model_io_ss_cold.dat]
+        if {$status == 0 && [file exists $path]} {
+            set handle [open $path r]
+            set blocks [regexp -all {\n\n\n} [read $handle]]
+            close $handle
+            incr blocks
+        }
+        set good [expr {$status == 0 && $blocks == 16}]
+        set seen [expr {$status == 0 ? "$blocks code blocks (expected 16)" : "failed: $output"}]
+    }
+    if {$good} {
+        incr passed
+        puts [format "pass  plot   %-20s %s" $name $seen]
+    } elseif {[dict exists $known_misses $name]} {
+        incr missed
+        puts [format "miss  plot   %-20s %s (listed: %s)" $name $seen [dict get $known_misses $name]]
+    } else {
+        incr failed
+        puts [format "FAIL  plot   %-20s %s" $name $seen]
     }
 }
 
