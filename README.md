@@ -11,6 +11,10 @@ threshold, and the cell then draws no current.
 Every device is a g5v0d10v5 transistor, a pnp_05v5, or a kit resistor or
 capacitor of sky130A.
 
+The Hurvane datasheet (listed in section 6) gives the pins, every row of the
+specification with its figures and the run that made them, typical curves,
+operation, the trim code table and the layout.
+
 ## 1 Block diagram
 
 The signal path is shown below.
@@ -125,6 +129,9 @@ below:
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges, once, outside CI (`signoff/crossings/`) |
 | `make trim-mc` | the trim bench with 30 mismatch samples at ss_cold and ff_hot, outside CI |
 | `make records` | the model bench at the three corners, then the model's Io over temperature, supply and code and its wake after supply ramps (`build/records/`), outside CI |
+| `make plots` | the wake, drift, trim, line and psrr benches at the three corners, drawn with gnuplot into `doc/*.png` (several minutes, outside CI) |
+| `make model-plots` | the model's curves from `build/records` (written by `make records`) into `doc/model_*.png` |
+| `make datasheet-table` | the datasheet's characteristics table from a run's `spec/values.csv` (`VALUES=...`, by default the full run's) |
 
 The project needs these tools on the PATH: `signoff`, xschem, ngspice, Magic,
 Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
@@ -132,9 +139,11 @@ Netgen, Icarus Verilog, tclsh and make, with the sky130A kit under
 LVS, and Icarus Verilog runs the real-number model; `.ci/run` checks for
 every one of them. `make layout-png` also needs
 KLayout's Python module (`$PYTHON_EXE`), and `make crossings` and
-`make trim-mc` are long runs outside CI. `.ci/run` runs the whole check from
-a clean clone with an empty home folder, then `signoff run` on each drawn
-cell's own configuration, and prints its time.
+`make trim-mc` are long runs outside CI. `make plots` runs outside CI too and
+needs gnuplot (Debian's `gnuplot-nox`), which `.ci/run` installs where it is
+missing. `.ci/run` runs the whole check from a clean clone with an empty home
+folder, then `signoff run` on each drawn cell's own configuration, and prints
+its time.
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -204,13 +213,18 @@ The project is laid out as follows.
 | `layout/*.tcl` | Magic scripts that draw the drawn cells (the bandgap core and the amplifier's input pair), run by `make layout` |
 | `scripts/layout_png.py` | picture of a drawn cell for `doc/`, run by `make layout-png` |
 | `signoff/` | the specification's locked limits, the sign-off configurations (the whole IP, and each drawn cell alone) and the pending list |
+| `scripts/plot_data.tcl`, `scripts/plot_*.gp` | bench runs and model records reshaped and drawn for the datasheet by `make plots` and `make model-plots` |
+| `scripts/png_sizes.tcl` | size check of the pictures in `doc/` |
+| `scripts/datasheet_table.tcl` | the characteristics table, `doc/characteristics.rst`, typed out from a run's figures, the limits, the configuration and the pending list |
 | `tests/` | tests of the measurement scripts and the planted faults |
+| `doc/datasheet.rst` | the datasheet, with its generated table `doc/characteristics.rst` and curves `doc/*.png` |
+| `doc/characteristics_notes` | the reasons that the table gives for stretch rows that are missed |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met while building, with causes and fixes |
 
 ## 7 Open items
 
-The datasheet is not written yet. The real-number model wakes 22.6%,
+The real-number model wakes 22.6%,
 20.1% and 54% faster than the transistors at tt, ss_cold and ff_hot, outside
 the 20% of the model_wake row (design notes, section 13.2). The trim's spare step is out of
 reach by analysis. The OTA tail misses its 100 mV saturation margin at
