@@ -350,9 +350,11 @@ cut with the core and the input pair extracted. The corners are defined in
 supply and temperature, so at a crossing only its process and passives
 differ. The supply and power-down figures at sf are from a rerun of those two
 benches after the fix in the design notes (section 12.1); the first run read
-a false operating point there. The crossings ran before the amplifier's
-common source got its power-down switch (section 3), and were not run again
-after it.
+a false operating point there. The wake bench was run again at the six
+crossings after the amplifier's common source got its power-down switch
+(section 3), with ``signoff sim`` on the same date, and its rows below are
+from that run. The other benches were not run again, because the switch is
+off while EN is high.
 
 The figures at each crossing are listed in the following table.
 
@@ -368,12 +370,12 @@ The figures at each crossing are listed in the following table.
      - ss, R and C low, 2.7 V, -40 C
      - ff, R and C high, 3.6 V, 125 C
    * - wake (us)
-     - 5.64
-     - 7.21
-     - 5.88
-     - 5.64
-     - 5.58
-     - 6.28
+     - 5.63
+     - 6.67 (see below)
+     - 6.04
+     - 5.68
+     - 6.82
+     - 6.25
    * - Io after wake (uA)
      - 18.31
      - 13.73
@@ -382,25 +384,25 @@ The figures at each crossing are listed in the following table.
      - 18.29
      - 13.94
    * - injection (us), trip after it (ns)
-     - 0.32, 7
-     - 0.14, 3
-     - 0.19, 5
+     - 0.32, 8
+     - 0.14, 4
+     - 0.19, 6
      - 0.19, 4
      - 0.25, 1
-     - 0.20, 7
+     - 0.20, 8
    * - D1 and D2 lowest (V)
-     - -0.033
+     - -0.031
      - -0.004
-     - -0.019
-     - -0.027
+     - -0.004
      - -0.003
-     - -0.036
+     - -0.003
+     - -0.034
    * - Io overshoot (%)
      - 3.7
-     - 9.5
-     - 7.0
+     - 9.3
      - 5.7
-     - 7.6
+     - 4.8
+     - 20.1
      - 6.1
    * - line (%)
      - 0.083
@@ -445,7 +447,15 @@ The figures at each crossing are listed in the following table.
      - 0.85, 1.968, 0.79
      - 1.83, 1.968, 0.79
 
-Every row of the specification held at every crossing. The only miss is the
-OTA tail's margin of 100 mV (C5), at four of the six crossings, which stays
-open. The core loop's phase margin is lowest at ss, 3.6 V, -40 C (51.8 deg),
+Every row of the specification held at every crossing. Two project
+figures miss there and stay open. The OTA tail's margin of 100 mV (C5) is
+missed at four of the six crossings. The Io overshoot at ss with resistors
+and capacitors low, 2.7 V, -40 C is 20.1%, against 20% for the io_overshoot
+row at the corners; it was 7.6% before the common source's switch, which
+makes the first Vbg overshoot reach TOP as the output turns on, as at ss_cold
+(19.2%). At ss, 3.6 V, -40 C the wake bench's own check failed, because its
+operating point after the transient converged to a false state with Io at
+3.6 uA, while the transient settled at 13.73 uA. The wake time there (6.67 us)
+was read by the settling script from the transient that the bench wrote
+before its check. The core loop's phase margin is lowest at ss, 3.6 V, -40 C (51.8 deg),
 and the V-I loop's at ff, 2.7 V, 125 C (50.7 deg).
