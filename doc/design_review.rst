@@ -451,9 +451,10 @@ Every row of the specification held at every crossing. Two project
 figures miss there and stay open. The OTA tail's margin of 100 mV (C5) is
 missed at four of the six crossings. The Io overshoot at ss with resistors
 and capacitors low, 2.7 V, -40 C is 20.1%, against 20% for the io_overshoot
-row at the corners; it was 7.6% before the common source's switch, which
-makes the first Vbg overshoot reach TOP as the output turns on, as at ss_cold
-(19.2%). At ss, 3.6 V, -40 C the wake bench's own check failed, because its
+row at the corners; it was 7.6% before the common source's switch. At
+ss_cold, where the row reads 19.2% (18.5% before the switch), the peak is TOP
+following the core's own overshoot after the trip (S4). The crossing's
+waveform was not plotted. At ss, 3.6 V, -40 C the wake bench's own check failed, because its
 operating point after the transient converged to a false state with Io at
 3.6 uA, while the transient settled at 13.73 uA. The wake time there (6.67 us)
 was read by the settling script from the transient that the bench wrote
