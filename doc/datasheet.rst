@@ -436,7 +436,15 @@ The following items are open, and each stands in the project's pending list.
 * The OTA tail transistor is 0.038 V short of saturation at ff, 2.7 V, 125 C.
   Three attempts to fix it are recorded in the design notes, section 10.
 * Io rises to 36.4, 26.7 and 42.0 uA (tt, ss_cold, ff_hot) for 8 to 32 ns
-  when EN falls. No row holds Io at disable, and the cause is not analysed.
+  when EN falls. The cascode gate's power-down clamp turns the output
+  cascode fully on, and the charge on its source node (0.52 pC at ff_hot)
+  runs out through IOUT. No row holds Io at disable, and no fix has been
+  tried.
+* At the crossing of the slow corner with resistors and capacitors low
+  (2.7 V, -40 C) Io overshoots by 20.1% at wake, against the 20% held at
+  the corners. At the slow corner at 3.6 V and -40 C the wake bench's own
+  check lands on a false operating point, although the transient settles at
+  13.73 uA in 6.67 us.
 * Three faults from the review of the second cut's start-up are open. The
   charge shared onto DRIVE tracks VDD while MN3's gate voltage does not, the
   trip threshold moves with temperature, and the core loop's phase margin
