@@ -79,9 +79,11 @@ file delete -force [file join $dir wake.status] [file join $dir wake.dat]
 set wake_pid [exec sh -c "cd '$dir' && { ngspice -b wake.sp > wake.log 2>&1; echo \$? > wake.status; }" &]
 
 compose [file join $model_dir blocks.sp] blocks
+compose [file join $model_dir amp_sweep.sp] amp_sweep
+compose [file join $model_dir load_sweep.sp] load_sweep
 compose [file join $root benches stab_core.sp] stab_core
 compose [file join $root benches stab_vi.sp] stab_vi
-foreach name {blocks stab_core stab_vi} {
+foreach name {blocks amp_sweep load_sweep stab_core stab_vi} {
     run_deck $name
 }
 

@@ -3,8 +3,8 @@
 # fit.tcl: model parameters from the block runs of one corner
 # ------------------------------------------------------------------------------
 # Usage: tclsh model/fit.tcl DIR OUT
-# Reads op.dat, cap.dat, inject.dat, temp.dat, code.dat, line.dat,
-# stab_core.log and stab_vi.log in DIR, writes defparam lines to OUT and
+# Reads op.dat, cap.dat, inject.dat, amp.dat, load.dat, temp.dat, code.dat,
+# line.dat, stab_core.log and stab_vi.log in DIR, writes defparam lines to OUT and
 # prints each parameter as name = value.
 
 proc fail {message} {
@@ -139,6 +139,41 @@ proc require_positive {name values} {
     }
 }
 
+# Linear interpolation in a table whose xs rise or fall; ends are held
+proc interpolate {xs ys x} {
+    set n [llength $xs]
+    if {[lindex $xs 0] > [lindex $xs end]} {
+        set xs [lreverse $xs]
+        set ys [lreverse $ys]
+    }
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $ys 0]
+    }
+    if {$x >= [lindex $xs end]} {
+        return [lindex $ys end]
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x <= $x1} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+proc require_monotonic {name xs} {
+    set direction 0
+    foreach previous [lrange $xs 0 end-1] next [lrange $xs 1 end] {
+        set step [expr {$next > $previous ? 1 : ($next < $previous ? -1 : 0)}]
+        if {$step == 0 || ($direction != 0 && $step != $direction)} {
+            fail "$name does not rise or fall steadily"
+        }
+        set direction $step
+    }
+}
+
 # Main
 if {[llength $argv] != 2} {
     fail "usage: fit.tcl DIR OUT"
@@ -183,6 +218,67 @@ set vi [read_figures [file join $dir stab_vi.log] {ugb_mhz pm_deg}]
 foreach {name figures} [list core $core vi $vi] {
     require_positive "$name loop crossover" [dict get $figures ugb_mhz]
     require_positive "$name loop phase margin" [dict get $figures pm_deg]
+}
+
+# Amplifier over the gate line: its small-signal slope at the woken vg and
+# the largest current it returns when the core current is low
+set amp [read_table [file join $dir amp.dat] {vg_v core_a amp_a vbp_v bias_a} 5]
+set amp_vg [dict get $amp vg_v]
+set amp_current [dict get $amp amp_a]
+require_monotonic "amp.dat gate line" $amp_vg
+require_positive "amplifier bias" [dict get $amp bias_a]
+if {$vg <= [lindex $amp_vg 0] || $vg >= [lindex $amp_vg end]} {
+    fail "amp.dat does not span the woken gate line ($vg V)"
+}
+set step 0.01
+set amp_slope [expr {([interpolate $amp_vg $amp_current [expr {$vg + $step}]] -
+                      [interpolate $amp_vg $amp_current [expr {$vg - $step}]]) / (2.0 * $step)}]
+if {$amp_slope >= 0} {
+    fail "amp.dat: the amplifier's current does not fall with the gate line (slope $amp_slope A/V)"
+}
+set restore_current 0.0
+set restore_vg $vg
+foreach point_vg $amp_vg current $amp_current {
+    if {$point_vg > $vg && $current < $restore_current} {
+        set restore_current $current
+        set restore_vg $point_vg
+    }
+}
+if {$restore_current >= 0} {
+    fail "amp.dat: the amplifier returns no current above the woken gate line"
+}
+set large_signal_ratio [expr {sqrt($restore_current / ($restore_vg - $vg) / $amp_slope)}]
+
+# Release of the second-stage load: VBL is pulled from VDD by the bias mirror
+# during the injection, then relaxes through the filter; the loop leaves
+# saturation once the load passes half the amplifier's floor bias
+set load [read_table [file join $dir load.dat] {vbl_v load_a} 5]
+require_monotonic "load.dat VBL" [dict get $load vbl_v]
+set floor_bias [interpolate $amp_vg [dict get $amp bias_a] [lindex $amp_vg end]]
+set vbl_woken [interpolate $amp_vg [dict get $amp vbp_v] $vg]
+set vbl_release [interpolate [dict get $load load_a] [dict get $load vbl_v] [expr {0.5 * $floor_bias}]]
+set inject_rate [expr {[mean [dict get $inject inject_a]] / [mean $vg_caps]}]
+set inject_span [expr {($supply - $vg) / $inject_rate}]
+set vbl_caps {}
+foreach node [dict get $caps node] cap [dict get $caps cap_f] {
+    if {$node eq "vbl"} {
+        lappend vbl_caps $cap
+    }
+}
+set charge 0.0
+set steps 200
+for {set i 0} {$i < $steps} {incr i} {
+    set point_vg [expr {$supply - $inject_rate * $inject_span * ($i + 0.5) / $steps}]
+    set charge [expr {$charge + [interpolate $amp_vg [dict get $amp bias_a] $point_vg] * $inject_span / $steps}]
+}
+set vbl_trip [expr {max($supply - $charge / [mean $vbl_caps], $vbl_woken)}]
+if {$vbl_release <= $vbl_woken} {
+    fail "load.dat: the release level ($vbl_release V) is not above the woken VBL ($vbl_woken V)"
+}
+if {$vbl_trip > $vbl_release} {
+    set release_delay [expr {[mean $filter_taus] * log(($vbl_trip - $vbl_woken) / ($vbl_release - $vbl_woken))}]
+} else {
+    set release_delay 0.0
 }
 
 # Vbg and the string over temperature, at code 0111
@@ -238,6 +334,8 @@ set parameters [list \
     core_unity_gain_hz    [expr {[dict get $core ugb_mhz] * 1e6}] \
     core_phase_margin_deg [dict get $core pm_deg] \
     filter_time_constant  [mean $filter_taus] \
+    release_delay         $release_delay \
+    large_signal_ratio    $large_signal_ratio \
     vi_unity_gain_hz      [expr {[dict get $vi ugb_mhz] * 1e6}] \
     vi_phase_margin_deg   [dict get $vi pm_deg] \
     vbg_27                $vbg_27 \
@@ -262,3 +360,7 @@ foreach {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
 }
 puts [format "trim_step_max_pct = %.4f" [expr {$step_max * 100.0}]]
+puts [format "vbl_trip_v = %.4f" $vbl_trip]
+puts [format "vbl_release_v = %.4f" $vbl_release]
+puts [format "vbl_woken_v = %.4f" $vbl_woken]
+puts [format "floor_bias_a = %.6g" $floor_bias]

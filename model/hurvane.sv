@@ -23,6 +23,8 @@ module hurvane (
     parameter real core_unity_gain_hz    = 0.28e6;    // Hz
     parameter real core_phase_margin_deg = 58.0;      // degrees
     parameter real filter_time_constant  = 1.0e-6;    // s
+    parameter real release_delay         = 0.0;       // s, trip to the load's release
+    parameter real large_signal_ratio    = 1.0;       // loop speed far below the operating point
 
     // V-I loop
     parameter real vi_unity_gain_hz      = 5.6e6;     // Hz
@@ -113,7 +115,7 @@ module hurvane (
     initial begin
         temperature_c     = corner_temperature_c;
         zeta                 = zeta_from_margin(core_phase_margin_deg);
-        natural_frequency    = natural_from_crossover(core_unity_gain_hz, zeta);
+        natural_frequency    = large_signal_ratio * natural_from_crossover(core_unity_gain_hz, zeta);
         vi_zeta              = zeta_from_margin(vi_phase_margin_deg);
         vi_natural_frequency = natural_from_crossover(vi_unity_gain_hz, vi_zeta);
         power_down;
@@ -144,9 +146,11 @@ module hurvane (
 
             if (tripped) begin
                 // The second-stage load's filtered gate is still high at the
-                // trip, so the loop's target returns with the filter's time
-                // constant.
-                target          = 1.0 - $exp(-time_since_trip / filter_time_constant);
+                // trip and holds the amplifier in saturation until it has
+                // relaxed to its release level. The target then returns with
+                // the filter's time constant.
+                if (time_since_trip < release_delay) target = 0.0;
+                else target = 1.0 - $exp(-(time_since_trip - release_delay) / filter_time_constant);
                 acceleration    = natural_frequency ** 2 * (target - core)
                                   - 2.0 * zeta * natural_frequency * core_rate;
                 core_rate       = core_rate + acceleration * time_step;
