@@ -32,7 +32,9 @@ set fit_cases {
                                        vbg_27 1.2 vbg_tc1 1e-5 vbg_tc2 -2e-7 top_offset -0.003
                                        string_resistance_27 75e3 string_tc1 2e-4 string_tc2 1e-6
                                        trim_step_ratio 1.02 line_regulation 1e-3
-                                       trim_step_max_pct 2.0}                               0.001
+                                       trim_step_max_pct 2.0
+                                       large_signal_ratio 0.77459667 release_delay 0.39147905e-6
+                                       vbl_trip_v 2.6875 vbl_release_v 2.4}                 0.001
     step_first     fit_step_first     {trim_step_max_pct 3.0}                               0.001
     step_last      fit_step_last      {trim_step_max_pct 3.0}                               0.001
     step_fall      fit_step_fall      {trim_step_max_pct 2.9126}                            0.001
@@ -41,6 +43,8 @@ set fit_cases {
     no_data        fit_no_codes       fail                                                  0
     missing_figure fit_no_margin      fail                                                  0
     negative_cap   fit_negative_cap   fail                                                  0
+    no_amp         fit_no_amp         fail                                                  0
+    garbled_load   fit_garbled_load   fail                                                  0
 }
 
 # Model cases on the nominal fit: figure, expected value, relative tolerance.

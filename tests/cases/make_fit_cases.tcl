@@ -53,11 +53,37 @@ proc line_table {} {
     return $text
 }
 
+# Amplifier current falling 10 uA/V through vg 1.9 V and bending back to at
+# most 1.2 uA at 2.1 V, bias 2 uA and VBP 1.8 V throughout
+proc amp_table {} {
+    set text "vg_v core_a amp_a vbp_v bias_a\n"
+    foreach vg {1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4} {
+        if {$vg <= 2.0} {
+            set current [expr {-1e-5 * ($vg - 1.9)}]
+        } else {
+            set current [dict get {2.1 -1.2e-6 2.2 -0.8e-6 2.3 -0.4e-6 2.4 -0.1e-6} $vg]
+        }
+        append text [format "%.2f %.9g %.9g 1.8 2e-06\n" $vg [expr {5e-6 * exp(-($vg - 1.9) / 0.1)}] $current]
+    }
+    return $text
+}
+
+# Load current falling 10 uA/V to zero at 2.5 V
+proc load_table {} {
+    set text "vbl_v load_a\n"
+    foreach vbl {1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0} {
+        append text [format "%.1f %.9g\n" $vbl [expr {max(1e-5 * (2.5 - $vbl), 0.0)}]]
+    }
+    return $text
+}
+
 proc write_case {folder args} {
     set files [dict create \
         op.dat         "temp_c vdd_v vg_v vbg_v top_v drive_v io_a core_a\n85 3.3 1.9 1.2 1.197 1.45 1.5e-05 5e-06\n" \
         cap.dat        "node freq_hz cap_f res_ohm\nvg 5e6 3.5e-12 0\nvg 2e7 3.5e-12 0\nvbl 2000 5e-13 2e6\nvbl 20000 5e-13 2e6\n" \
         inject.dat     "vg_v inject_a\n3.1 3.0e-05\n2.9 3.4e-05\n" \
+        amp.dat        [amp_table] \
+        load.dat       [load_table] \
         temp.dat       [temp_table] \
         code.dat       [code_table 1.02] \
         line.dat       [line_table] \
@@ -91,4 +117,6 @@ write_case fit_missing_line line.dat absent
 write_case fit_garbled_temp temp.dat [string map {"1.1984322" "1.19x4322"} [temp_table]]
 write_case fit_no_codes     code.dat "code io_a\n"
 write_case fit_no_margin    stab_core.log "i_core = 5e-06\nugb_mhz = 0.25\n"
+write_case fit_no_amp       amp.dat absent
+write_case fit_garbled_load load.dat [string map {"2.2 3e-06" "2.2 3e-O6"} [load_table]]
 write_case fit_negative_cap cap.dat "node freq_hz cap_f res_ohm\nvg 5e6 -3.5e-12 0\nvbl 2000 5e-13 2e6\n"
