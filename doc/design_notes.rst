@@ -664,8 +664,8 @@ admittance (1.01, 1.61 and 0.52 us). The model bench reads 4.53, 6.95 and
 2.16 us against 5.85, 8.69 and 4.71 us (model, tt, ss_cold and ff_hot).
 Io agrees within 0.1% at every corner.
 
-13.2 The wake at ff_hot (open)
-------------------------------
+13.2 The wake at ff_hot
+-----------------------
 
 At ff_hot the filter has relaxed within about 1.5 us, but DRIVE falls to
 about 1.1 V after the trip and climbs to its 1.83 V operating point at about
@@ -702,3 +702,119 @@ and the model in 5.70, 8.72 and 3.35 us, so no wake row on either sees the
 fault. The project row model_inject_time holds the model's injection to the
 start-up's 0.5 us budget, and the fault injector_tenth_model fails it at
 every corner.
+
+13.5 Saturation until the second-stage load's release
+-----------------------------------------------------
+
+A development copy of the wake bench that saves the amplifier's inner nodes
+shows four phases at every corner. The injection overshoots, and the sense
+trips at a core current of 17.9, 16.7 and 12.7 uA against 5.00, 3.88 and
+6.69 uA woken (tt, ss_cold, ff_hot). The amplifier's pair then stays steered
+to one side (D2 near 0 V) while VBL relaxes from about 2.5 V, and D2 rises at
+about 1.0, 2.8 and 0.5 us after EN. The loop then rings at about 0.22 MHz,
+against the 0.33 to 0.38 MHz of a two-pole loop with stab_core's crossover
+and margin, and settles within 2% at 5.85, 8.69 and 4.71 us.
+
+Two block decks were added to the model bench. The amplifier deck forces the
+gate line over 1.1 V around its woken level with D1 held at its woken
+voltage, and records the core current, the current the first stage pushes
+into D1, VBP and the bias mirror's current. The load deck forces VBL with
+DRIVE held at its woken voltage and the pull-down off, and records the load's
+current. The fit takes two new parameters from them.
+
+* The release delay. During the injection VBL is pulled from VDD by the bias
+  mirror's current at the falling gate line, so at the trip it sits at
+  VDD less that charge over VBL's capacitance. It then relaxes to VBP's woken
+  level through the filter, and the amplifier is taken to leave saturation
+  when the load passes half the bias at the gate line's top (the floor).
+  The model holds the core loop's target at zero for this delay after the
+  trip, then lets it return with the filter's time constant.
+* The large-signal ratio. When the core current is low, the amplifier's
+  bias falls with it, and its current towards the operating point peaks at
+  0.69, 0.39 and 1.15 uA (amplifier deck). The ratio is the square root of
+  that current over its gate-line swing, divided by the small-signal slope
+  at the woken gate line. It scales the core loop's natural frequency, and it
+  reads 0.68, 0.67 and 0.70.
+
+The fit reads the following from the block runs (model, tt, ss_cold and
+ff_hot, 2026-12-25).
+
+======================  ========  ========  ========
+Figure                  tt        ss_cold   ff_hot
+======================  ========  ========  ========
+VBL at the trip (V)     2.91      2.44      2.61
+VBL release level (V)   2.18      1.48      2.61
+VBL woken (V)           1.88      1.27      2.14
+Release delay (us)      1.23      2.78      0
+Large-signal ratio      0.681     0.668     0.698
+======================  ========  ========  ========
+
+The model bench reads the wake below, within the 20% of the model_wake row
+at every corner (model, 2026-12-25).
+
+======================  ========  ========  ========
+Figure                  tt        ss_cold   ff_hot
+======================  ========  ========  ========
+Model wake (us)         4.90      10.09     4.18
+Transistor wake (us)    5.85      8.69      4.71
+Error (%)               16.3      16.1      11.2
+======================  ========  ========  ========
+
+The model meets the row on its timing, not on the waveform's shape (plot of
+both waveforms at the three corners from the same runs). Its Io stays at zero
+until the release, where the transistors hold a plateau of 11 to 12 uA, and it
+rises without the dip and with no overshoot at tt and ss_cold. At ss_cold it
+is slow because of that, and at tt fast by about 1 us over the whole rise.
+
+The margin to the row is small at tt and ss_cold, and the 2% settling time
+jumps when the model's overshoot crosses the band, so a change in either new
+parameter of about 10% moves the error by a few percent. The release level at
+the whole floor instead of half of it gave 5.12, 10.46 and 4.28 us (20.3% slow
+at ss_cold, development script on the same block runs), and half the floor
+was kept. The model's injection still ends at the woken gate line, so it
+takes 0.13, 0.20 and 0.13 us against the transistors' 0.19, 0.29 and 0.19 us.
+
+13.6 Forms tried for the wake
+-----------------------------
+
+Every form below was run in a development script on the block runs of the
+model bench at each corner, with the same equations at every corner, unless
+the bench is named. The transistors read 5.85, 8.69 and 4.71 us. The table
+gives the model's wake for each form.
+
+====================================================  ========  ========  ========
+Form                                                  tt (us)   ss_cold   ff_hot
+====================================================  ========  ========  ========
+Two-pole loop from crossover and margin (13.1)        2.6       3.1       2.7
+Target returning with the filter (13.1, model bench)  4.53      6.95      2.16
+Large-signal loop, trip at the woken gate line        0.23      0.34      0.20
+Held until the release, then a step                   3.83      5.80      2.64
+Held, step, large-signal ratio                        4.97      7.19      3.72
+Held, filter return, large-signal ratio (13.5)        4.90      10.09     4.18
+====================================================  ========  ========  ========
+
+The large-signal loop integrated DRIVE with the amplifier's current from the
+amplifier deck over a Miller capacitance set by the crossover, with the gate
+line lagging DRIVE by a pole set by the margin. Started from the woken DRIVE
+at the trip, it has nothing to recover, so it settles at once. With the trip
+moved to 15 uA of core current, an assumed figure, it read 2.40, 4.32 and
+2.25 us. With the trip placed at the core currents that the transistors'
+wake reads, as a check of the form only, and VBL's release added, the core
+at ss_cold fell to a point where the amplifier, with no error across an
+almost dead core, returned under 20 nA, and the wake did not settle within
+20 us. A fixed factor on the
+natural frequency of the filter-return form was also scanned (0.5 to 0.8), and
+it moved the error between corners, for example 0.6 gave 37% fast at tt and
+2% slow at ff_hot. These forms were dropped.
+
+13.7 A dead core at one code in the block deck at ss_cold
+---------------------------------------------------------
+
+In the model bench at ss_cold that gave the figures of 13.5, the block
+deck's code sweep read 2.7 pA of Io at code 0011, so the fit's trim step
+ratio came out as 1.25 and its largest step as 5.4e8%. The operating point
+at that code found the dead core. The wake does not use these parameters,
+and the same sweep read 1.020 at ss_cold in the records' run. The code sweep
+checks no core current, unlike the temperature and supply sweeps, so the
+fit took the dead point without an error. It is not fixed.
+
