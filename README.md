@@ -70,7 +70,7 @@ power-down switch.
 | core_pm (deg) | ≥ 45 | 58.0 | 55.5 | 60.4 | met |
 | vi_pm (deg) | ≥ 45 | 55.8 | 62.8 | 49.2 | met |
 | startup_ramp (uA, after each of four rises) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
-| model_wake (%) | ≤ 20 | | | | not built, pending |
+| model_wake (%) | ≤ 20 | 16.3 | 16.1 | 11.2 | met, `signoff sim` of the model bench |
 | wake_fast (us), stretch | ≤ 3 | 5.85 | 8.69 | 4.71 | missed |
 | io_noise (pA/rtHz), stretch | ≤ 10 | 24.8 | 22.8 | 26.6 | missed, a .noise estimate |
 
@@ -210,9 +210,10 @@ The project is laid out as follows.
 
 ## 7 Open items
 
-The datasheet is not written yet. The real-number model wakes 22.6%,
-20.1% and 54% faster than the transistors at tt, ss_cold and ff_hot, outside
-the 20% of the model_wake row (design notes, section 13.2). The trim's spare step is out of
+The datasheet is not written yet. The real-number model's wake is within
+16.3, 16.1 and 11.2% of the transistors' at tt, ss_cold and ff_hot (model
+bench, 2026-12-25), but it meets the model_wake row on timing rather than on
+the waveform's shape (design notes, section 13.5). The trim's spare step is out of
 reach by analysis. The OTA tail misses its 100 mV saturation margin at
 the fast, hot, low-supply corner and at three other crossings, Io pulses to
 about twice its value for a few tens of nanoseconds when EN falls, and three
