@@ -701,7 +701,11 @@ ss_cold and ff_hot). The transistors still wake in 6.02, 9.26 and 5.01 us
 and the model in 5.70, 8.72 and 3.35 us, so no wake row on either sees the
 fault. The project row model_inject_time holds the model's injection to the
 start-up's 0.5 us budget, and the fault injector_tenth_model fails it at
-every corner.
+every corner. With the release delay and the large-signal ratio of 13.5, the
+fault in a copy of the project reads 1.295 us of injection at tt, so
+model_inject_time still fails, and the model wakes in 4.84 us against the
+transistors' 6.02 us (model, tt). Without the fault the injection takes
+0.131 us.
 
 13.5 Saturation until the second-stage load's release
 -----------------------------------------------------
