@@ -820,5 +820,9 @@ ratio came out as 1.25 and its largest step as 5.4e8%. The operating point
 at that code found the dead core. The wake does not use these parameters,
 and the same sweep read 1.020 at ss_cold in the records' run. The code sweep
 checks no core current, unlike the temperature and supply sweeps, so the
-fit took the dead point without an error. It is not fixed.
+fit took the dead point without an error. The code sweep now runs at 27 C
+and 3.3 V, where the trim is set, and fails the run on a dead core at any
+code. The next model bench read a step ratio of 1.0197 and a largest step of
+1.968% at tt, ss_cold and ff_hot, with the wake figures of 13.5 unchanged
+(model, 2026-12-25).
 

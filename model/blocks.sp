@@ -116,8 +116,14 @@ end
 alterparam xhigh_rs_t = $&rs_corner
 option temp=$&temp_corner
 
-* Io at each code
+* Io at each code, at 27 C and 3.3 V as the trim is set. A dead core at any
+* code fails the run, so the fit never takes a false point.
 echo "code io_a" > code.dat
+let dt = 27 - 25
+let rs = rs25*(1 + (-1.47e-3 - 5e-7*rs25)*dt + 2.7e-6*dt*dt)
+alterparam xhigh_rs_t = $&rs
+alterparam vdd = 3.3
+option temp=27
 foreach b3 0 1
   foreach b2 0 1
     foreach b1 0 1
@@ -127,8 +133,14 @@ foreach b3 0 1
         alterparam bit2 = $b2
         alterparam bit3 = $b3
         reset
+        option temp=27
         op
         let code = 8*$b3 + 4*$b2 + 2*$b1 + $b0
+        let i_core = (v(xdut.vbg) - v(xdut.va))/r2a
+        if i_core < 1u
+          echo "model blocks: dead core at code $&code"
+          quit 1
+        end
         let io = i(vio)
         echo "$&code $&io" >> code.dat
       end
@@ -139,6 +151,9 @@ alterparam bit0 = 1
 alterparam bit1 = 1
 alterparam bit2 = 1
 alterparam bit3 = 0
+alterparam xhigh_rs_t = $&rs_corner
+alterparam vdd = $&vdd_corner
+option temp=$&temp_corner
 
 * Io over supply
 echo "vdd_v io_a" > line.dat
