@@ -507,6 +507,12 @@ foreach row $rows {
         set status "$status: $reason"
     }
 
+    # A figure of the model is the model's, fitted to block runs of the netlists
+    set source [join [lsort -unique $sources] ", "]
+    if {[string match "model.*" [dict get $row figure]] && $source ne ""} {
+        set source "model, fitted to $source block runs"
+    }
+
     set about [expr {[dict exists $row about] ? [dict get $row about] : ""}]
     lappend lines([dict get $row origin]) \
         "   * - ``$name``" \
@@ -514,7 +520,7 @@ foreach row $rows {
         [cell [limit_text $row]] \
         [cell [unit_text $row]] \
         {*}[lmap text $shown {cell $text}] \
-        [cell [join [lsort -unique $sources] ", "]] \
+        [cell $source] \
         [cell [join [lsort -unique $row_runs] ", "]] \
         [cell $status]
 }
@@ -522,7 +528,7 @@ foreach row $rows {
 # Write the file only when everything above has been read
 set header [list "   * - Row" "     - Parameter" "     - Limit" "     - Unit" \
     {*}[lmap corner $corners {string cat "     - " $corner}] \
-    "     - Netlist" "     - Run" "     - Status"]
+    "     - Source" "     - Run" "     - Status"]
 set widths "12 24 8 8 [join [lrepeat [llength $corners] 7] { }] 9 10 20"
 set text {}
 lappend text \

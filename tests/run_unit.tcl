@@ -184,7 +184,7 @@ foreach {name figure expected tolerance} $model_cases {
 # Datasheet table: inputs, then row, column and expected cell (or "fail").
 # Where a worst is picked, the two values come in both orders.
 set table_cases {
-    known_table      {datasheet_known.csv}
+    known_table      {-pending datasheet_pending datasheet_known.csv}
                      {vbg_drift tt 7.167  vbg_drift ff_hot 6.68  vbg_drift status met
                       idd tt 53  idd ss_cold {}  idd status met
                       core_pm ss_cold 44  core_pm status missed

@@ -44,29 +44,26 @@ The signal path is shown below.
 ## 2 Results
 
 The table gives every row of the specification, and the project's own rows,
-as measured by `make test` (`signoff run signoff/hurvane.toml`) on
-2026-12-25, the run of the landing that added the second cut's start-up. In
-every bench the bandgap core and the amplifier's input pair are simulated
-from their extracted layouts (capacitance only) and every other cell from its
-schematic with estimated wire loads; signoff prints such figures as
-"schematic", because not every cell is drawn. The verdict of that run was
-SIGNOFF OPEN: the only failing item, model_wake, is on the pending list. The
-io_noise figures are from `signoff sim` of the noise bench after a fix to it
-on the same day, because in that run the bench still named the drawn pair's
-devices and printed nothing. The wake-bench rows (wake, wake_fast and the
-start-up rows below) and the rewake rows are from `signoff sim` of those
-benches later that day, after the amplifier's common source got its
-power-down switch.
+as measured by `signoff run --release signoff/hurvane.toml` on 2026-12-25,
+on the landing that added the model, the datasheet and the drawn
+schematics. Its verdict was SIGNOFF PASS (32 rows, three planted faults
+caught). In every bench the bandgap core and the amplifier's input pair are
+simulated from their extracted layouts (capacitance only) and every other
+cell from its schematic with estimated wire loads; signoff prints such
+figures as "schematic", because not every cell is drawn. The model's rows
+are the real-number model's figures, fitted to block runs of the same
+netlists. The datasheet (doc/datasheet.rst) gives the same figures with
+each row's source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | vbg_drift (ppm/C) | ≤ 60 | 7.17 | 6.81 | 6.68 | met |
-| vbg_mismatch (sigma/mean, 30 samples) | ≤ 0.01 | 0.0055 | | | met |
+| vbg_mismatch (sigma/mean, 30 samples) | ≤ 0.01 | 0.0071 | | | met |
 | io_trim_err (%) | ≤ 4 | 1.46 | 1.13 | 0.57 | met |
 | wake (us) | ≤ 10 | 5.85 | 8.69 | 4.71 | met |
 | line_reg (%) | ≤ 0.5 | 0.030 | 0.046 | 0.083 | met |
 | idd (uA) | ≤ 110 | 53.0 | | | met |
-| ipd (nA) | ≤ 200 | | | 19.9 | met |
+| ipd (nA) | ≤ 200 | | | 19.7 | met |
 | trim_step (%) | ≤ 2 | 1.968 | 1.968 | 1.968 | met |
 | trim_span (%) | ≤ 1 | 0.960 | 0.017 | 0.029 | met |
 | io_typ (uA) | 15.52 to 16.48 | 15.84 | | | met |
@@ -74,7 +71,7 @@ power-down switch.
 | core_pm (deg) | ≥ 45 | 58.0 | 55.5 | 60.4 | met |
 | vi_pm (deg) | ≥ 45 | 55.8 | 62.8 | 49.2 | met |
 | startup_ramp (uA, after each of four rises) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
-| model_wake (%) | ≤ 20 | 16.3 | 16.1 | 11.2 | met, `signoff sim` of the model bench |
+| model_wake (%) | ≤ 20 | 16.3 | 16.1 | 11.2 | met (on timing, not on the waveform's shape) |
 | wake_fast (us), stretch | ≤ 3 | 5.85 | 8.69 | 4.71 | missed |
 | io_noise (pA/rtHz), stretch | ≤ 10 | 24.8 | 22.8 | 26.6 | missed, a .noise estimate |
 
@@ -86,20 +83,20 @@ The project's own rows hold the start-up and the mismatch, as follows.
 | d1_min (V) | ≥ -0.1 | -0.004 | -0.003 | -0.039 | -0.031 |
 | inject_time (us) | ≤ 0.5 | 0.19 | 0.29 | 0.18 | |
 | trip_delay (us) | ≤ 0.5 | 0.005 | 0.001 | 0.008 | |
-| io_overshoot (%) | ≤ 20 | 5.4 | 19.2 | 4.1 | |
+| io_overshoot (%) | ≤ 20 | 5.4 | 19.3 | 4.1 | |
 | rewake (us, after 1 us of EN low) | ≤ 10 | 5.54 | 8.23 | 4.43 | |
 | rewake_pulses | exactly 1 | 1 | 1 | 1 | |
 | psrr_1mhz (dB against 16 uA/V) | ≤ -20 | -22.8 | -21.7 | -23.9 | |
 | startup_inject (uA) | 12 to 80 | 35.0 | 26.1 | 31.3 | 15.8 |
 | startup_trip_margin (V) | ≥ 0.15 | 0.66 | 0.22 | 1.29 | |
-| wake_mc (us, 10 samples) | ≤ 10 | | 8.46 to 9.15 | 4.66 to 4.78 | |
+| model_inject_time (us, the model's) | ≤ 0.5 | 0.13 | 0.20 | 0.13 | |
+| wake_mc (us, 10 samples) | ≤ 10 | | 8.48 to 9.28 | 4.67 to 4.78 | |
 | inject_pulses_mc (10 samples) | exactly 1 | | 1 | 1 | |
-| io_trim_err_mc (%, 10 samples) | ≤ 4 | 0.49 to 1.48 | | | |
+| io_trim_err_mc (%, 10 samples) | ≤ 4 | 0.32 to 1.31 | 0.79 to 1.96 | 0.30 to 1.51 | |
 
 The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, resistors and
 capacitors high) and ff_hot (3.6 V, 125 C, resistors and capacitors low).
-Io at the corners is untrimmed, at code 0111. io_trim_err_mc ran at tt alone
-in that run; it now names all three corners. The crossings, the 30-sample
+Io at the corners is untrimmed, at code 0111. The crossings, the 30-sample
 trim run and the recorded cases are in the design review.
 
 ## 3 Pins
