@@ -221,18 +221,21 @@ The project is laid out as follows.
 
 ## 7 Open items
 
-The real-number model's wake is within
-16.3, 16.1 and 11.2% of the transistors' at tt, ss_cold and ff_hot (model
-bench, 2026-12-25), but it meets the model_wake row on timing rather than on
-the waveform's shape (design notes, section 13.5). The trim's spare step is out of
-reach by analysis. The OTA tail misses its 100 mV saturation margin at
-the fast, hot, low-supply corner and at three other crossings, Io pulses to
-about twice its value for a few tens of nanoseconds when EN falls, and three
-faults found by the review of the start-up are still open. Each is a row of `signoff/pending`
-with its reason. Of the stretch rows, the wake misses 3 us at every corner
-(it is set by the core loop's 0.27 MHz crossover), and the .noise estimate of
-Io noise misses 10 pA/rtHz at every corner, mostly from the core's pnp flicker
-noise and the error amplifier.
+The real-number model's wake is within 16.3, 16.1 and 11.2% of the
+transistors' at tt, ss_cold and ff_hot, but it meets the model_wake row on
+timing rather than on the waveform's shape (design notes, section 13.5). The
+trim's spare step is out of reach by analysis. The OTA tail misses its
+100 mV saturation margin at the fast, hot, low-supply corner and at three
+other crossings. Io pulses to about twice its value for a few tens of
+nanoseconds when EN falls, because the output cascode's power-down clamp
+empties its source node into IOUT. At the slow crossing with resistors and
+capacitors low, Io overshoots by 20.1% at wake, and at the slow crossing at
+3.6 V the wake bench's check lands on a false operating point. Three faults
+found by the review of the start-up are still open. Each is a row of
+`signoff/pending` with its reason. Of the stretch rows, the wake misses 3 us
+at every corner (it is set by the core loop's 0.27 MHz crossover), and the
+.noise estimate of Io noise misses 10 pA/rtHz at every corner, mostly from
+the core's pnp flicker noise and the error amplifier.
 
 ## 8 Drawn core
 
