@@ -30,127 +30,157 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 
 .csparam vdd_cs = {vdd}
 
+* Core branch current through R2a; the ratios taken from it do not depend on R2a
+.csparam r2a = 95.5e3
+
 * Gear integration, as in the wake bench
 .options method=gear
 
-.save v(vdd) i(vio) v(xdut.trip) v(xdut.xsu.inject)
+.save v(vdd) i(vio) v(xdut.trip) v(xdut.xsu.inject) v(xdut.vbg) v(xdut.va)
 
 .control
 
-* 100 us ramp
-tran 20n 150u
-let half = vdd_cs / 2
-let io = 0
-let trip = 0
-let gate = vdd_cs
-meas tran io     avg i(vio)             from=140u to=150u
-meas tran trip   avg v(xdut.trip)   from=140u to=150u
-meas tran gate   avg v(xdut.xsu.inject) from=140u to=150u
-let t_trip = -1
-meas tran t_trip when v(xdut.trip)=1 rise=1
-if t_trip > 0
-  meas tran vdd_trip find v(vdd) at=$&t_trip
-  echo "ramp100_trip_vdd_v = $&vdd_trip"
-end
-if trip < half
-  echo "ramp 100 us check failed: the start-up latch has not tripped"
-else
-  if gate > 0.3
-    echo "ramp 100 us check failed: the injector gate is still high"
-  else
-    let io_ua = io * 1e6
-    echo "io_ua = $&io_ua"
+* Ramp cases: 100 us, 1 ms with a 10 ms power cycle and a second 1 ms rise,
+* 100 ms. The 100 ms run caps its step at 2 us, about 50,000 points; the
+* edges where the circuit wakes are refined by the integrator.
+foreach case 100u 1m 100m
+  if $case eq 100u
+    set r1 = 100e-6
+    set h1 = 150e-6
+    set fa = 160e-6
+    set of = 10.16e-3
+    set r2 = 11.16e-3
+    set h2 = 11.26e-3
+    set step_max = 20e-9
+    set windows = 1
   end
-end
+  if $case eq 1m
+    set r1 = 1e-3
+    set h1 = 1.1e-3
+    set fa = 1.11e-3
+    set of = 11.11e-3
+    set r2 = 12.11e-3
+    set h2 = 12.21e-3
+    set step_max = 1e-6
+    set windows = 2
+  end
+  if $case eq 100m
+    set r1 = 100e-3
+    set h1 = 100.2e-3
+    set fa = 100.21e-3
+    set of = 110e-3
+    set r2 = 111e-3
+    set h2 = 112e-3
+    set step_max = 2e-6
+    set windows = 1
+  end
+  alterparam t_rise1 = $r1
+  alterparam t_hold1 = $h1
+  alterparam t_fall = $fa
+  alterparam t_off = $of
+  alterparam t_rise2 = $r2
+  alterparam t_hold2 = $h2
+  reset
+  if $windows = 1
+    tran $step_max $h1 0 $step_max
+  else
+    tran $step_max $h2 0 $step_max
+  end
+  let half = vdd_cs / 2
+  let i_core = (v(xdut.vbg) - v(xdut.va)) / r2a
 
-* 1 ms ramp, 10 ms off, 1 ms ramp again
-alterparam t_rise1 = 1m
-alterparam t_hold1 = 1.1m
-alterparam t_fall = 1.11m
-alterparam t_off = 11.11m
-alterparam t_rise2 = 12.11m
-alterparam t_hold2 = 12.21m
-reset
-tran 100n 12.21m 0 1u
-let half = vdd_cs / 2
-let io1 = 0
-let trip1 = 0
-let gate1 = vdd_cs
-let io2 = 0
-let trip2 = 0
-let gate2 = vdd_cs
-meas tran io1    avg i(vio)             from=1.09m to=1.1m
-meas tran trip1  avg v(xdut.trip)   from=1.09m to=1.1m
-meas tran gate1  avg v(xdut.xsu.inject) from=1.09m to=1.1m
-meas tran io2    avg i(vio)             from=12.2m to=12.21m
-meas tran trip2  avg v(xdut.trip)   from=12.2m to=12.21m
-meas tran gate2  avg v(xdut.xsu.inject) from=12.2m to=12.21m
-meas tran trip_off find v(xdut.trip) at=11.11m
-echo "cycle_trip_node_before_rise_v = $&trip_off"
-let t_trip1 = -1
-let t_trip2 = -1
-meas tran t_trip1 when v(xdut.trip)=1 rise=1
-meas tran t_trip2 when v(xdut.trip)=1 rise=1 td=11.11m
-if t_trip1 > 0
-  meas tran vdd_trip1 find v(vdd) at=$&t_trip1
-  echo "ramp1m_trip_vdd_v = $&vdd_trip1"
-end
-if t_trip2 > 0
-  meas tran vdd_trip2 find v(vdd) at=$&t_trip2
-  echo "cycle_trip_vdd_v = $&vdd_trip2"
-end
-if trip1 < half
-  echo "ramp 1 ms check failed: the start-up latch has not tripped"
-else
-  if gate1 > 0.3
-    echo "ramp 1 ms check failed: the injector gate is still high"
-  else
-    let io_ua = io1 * 1e6
-    echo "io_ua = $&io_ua"
-  end
-end
-if trip2 < half
-  echo "ramp after power cycle check failed: the start-up latch has not tripped"
-else
-  if gate2 > 0.3
-    echo "ramp after power cycle check failed: the injector gate is still high"
-  else
-    let io_ua = io2 * 1e6
-    echo "io_ua = $&io_ua"
-  end
-end
+  * Windows: the first rise up to its hold, and the rise after the power cycle
+  let window = 0
+  while window < $windows
+    if window = 0
+      let w_start = 0
+      let w_end = $h1
+      let rise_end = $r1
+    else
+      let w_start = $of
+      let w_end = $h2
+      let rise_end = $r2
+    end
+    let f_start = w_end - 0.1 * (w_end - rise_end)
+    meas tran io_final   avg i(vio)              from=$&f_start to=$&w_end
+    meas tran trip_final avg v(xdut.trip)        from=$&f_start to=$&w_end
+    meas tran gate_final avg v(xdut.xsu.inject)  from=$&f_start to=$&w_end
+    meas tran core_final avg i_core              from=$&f_start to=$&w_end
 
-* 100 ms ramp. The step is capped at 2 us so the run stays near 50,000
-* points; the edges where the circuit wakes are refined by the integrator.
-alterparam t_rise1 = 100m
-alterparam t_hold1 = 100.2m
-alterparam t_fall = 100.21m
-alterparam t_off = 110m
-alterparam t_rise2 = 111m
-alterparam t_hold2 = 112m
-reset
-tran 1u 100.2m 0 2u
-let half = vdd_cs / 2
-let io3 = 0
-let trip3 = 0
-let gate3 = vdd_cs
-meas tran io3    avg i(vio)             from=100.1m to=100.2m
-meas tran trip3  avg v(xdut.trip)   from=100.1m to=100.2m
-meas tran gate3  avg v(xdut.xsu.inject) from=100.1m to=100.2m
-let t_trip3 = -1
-meas tran t_trip3 when v(xdut.trip)=1 rise=1
-if t_trip3 > 0
-  meas tran vdd_trip3 find v(vdd) at=$&t_trip3
-  echo "ramp100m_trip_vdd_v = $&vdd_trip3"
-end
-if trip3 < half
-  echo "ramp 100 ms check failed: the start-up latch has not tripped"
-else
-  if gate3 > 0.3
-    echo "ramp 100 ms check failed: the injector gate is still high"
-  else
-    let io_ua = io3 * 1e6
-    echo "io_ua = $&io_ua"
+    * Rises of TRIP, with hysteresis at 30 and 70% of the supply while the
+    * supply is above 1 V, the time TRIP spends between those levels, and
+    * Io's peak after the first rise
+    let supply = v(vdd)
+    let trip_wave = v(xdut.trip)
+    let io_wave = i(vio)
+    let time_axis = time
+    let points = length(time_axis)
+    let rises = 0
+    let high = 0
+    let mid_time = 0
+    let trip_core = 0
+    let trip_supply = 0
+    let io_peak = 0
+    let index = 1
+    while index < points
+      let t_now = time_axis[index]
+      if t_now > w_start
+        if t_now <= w_end
+          let s = supply[index]
+          let v_trip = trip_wave[index]
+          if s > 1
+            if high = 0
+              if v_trip > 0.7 * s
+                let rises = rises + 1
+                let high = 1
+                if rises = 1
+                  let trip_core = i_core[index]
+                  let trip_supply = s
+                end
+              end
+            else
+              if v_trip < 0.3 * s
+                let high = 0
+              end
+            end
+            if v_trip > 0.3 * s
+              if v_trip < 0.7 * s
+                let mid_time = mid_time + t_now - time_axis[index - 1]
+              end
+            end
+          end
+          if rises > 0
+            if io_wave[index] > io_peak
+              let io_peak = io_wave[index]
+            end
+          end
+        end
+      end
+      let index = index + 1
+    end
+    let mid_us = mid_time * 1e6
+    echo "trip_rises = $&rises"
+    echo "trip_mid_us = $&mid_us"
+    if rises > 0
+      let ratio = trip_core / core_final
+      let overshoot_pct = (io_peak / io_final - 1) * 100
+      echo "ramp_trip_vdd_v = $&trip_supply"
+      echo "ramp_trip_core_ratio = $&ratio"
+      echo "ramp_io_overshoot_pct = $&overshoot_pct"
+    end
+
+    * Io is judged only with the latch tripped and the injector off
+    if trip_final < half
+      echo "ramp check failed: the start-up latch has not tripped ($case ramp, window $&window)"
+    else
+      if gate_final > 0.3
+        echo "ramp check failed: the injector gate is still high ($case ramp, window $&window)"
+      else
+        let io_ua = io_final * 1e6
+        echo "io_ua = $&io_ua"
+      end
+    end
+    let window = window + 1
   end
 end
 .endc

@@ -46,6 +46,7 @@ meas tran io_tran   avg i(vio)              from=38u to=40u
 meas tran trip_end  avg v(xdut.trip)    from=38u to=40u
 meas tran gate_end  avg v(xdut.xsu.inject)  from=38u to=40u
 meas tran core_end  avg i_core              from=38u to=40u
+meas tran vg_end    avg v(xdut.vg)          from=38u to=40u
 
 * Injector gate pulses after EN
 let t_en = -1
@@ -110,6 +111,19 @@ if t_trip > 0
   echo "trip_d1_v = $&trip_d1"
   echo "trip_ota_out_v = $&trip_gf"
   echo "trip_core_ua = $&trip_core_ua"
+  let trip_core_ratio = trip_core / core_end
+  let trip_vg_err_v = trip_vg - vg_end
+  echo "trip_core_ratio = $&trip_core_ratio"
+  echo "trip_vg_err_v = $&trip_vg_err_v"
+end
+
+* Io onset: first time above half its final value
+let t_half = -1
+let io_half = io_tran / 2
+meas tran t_half when i(vio)=$&io_half rise=1 td=$&t_en
+if t_half > 0
+  let io_half_us = (t_half - t_en) * 1e6
+  echo "io_half_us = $&io_half_us"
 end
 
 * First injection: duration, charge, delay to the trip. A trip before the
