@@ -20,13 +20,31 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane
 .include vi_nodeset.inc
 .options itl1=1000
 .csparam r2a = 95.5e3
+.csparam vdd_cs = {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let i_core = (v(xdut.vbg) - v(xdut.va))/r2a
-if i_core > 1e-6
+let io_op = i(vio)
+let top_op = v(xdut.top)
+let io_op_ua = io_op * 1e6
+echo "io_op_ua = $&io_op_ua"
+
+* A live core with a dead output side (TOP above the supply, Io near zero) is
+* a false state of the string's xhigh model, and gives no figure either
+let alive = 1
+if i_core < 1e-6
+  let alive = 0
+end
+if io_op < 1e-6
+  let alive = 0
+end
+if top_op > vdd_cs
+  let alive = 0
+end
+if alive > 0
   ac dec 20 10 10meg
   let io_db = db(i(vio)/16e-6)
   meas ac psrr_100hz_db find io_db at=100
@@ -36,7 +54,7 @@ if i_core > 1e-6
   let io_ua_per_v = abs(i(vio))*1e6
   wrdata psrr.dat io_ua_per_v io_db
 else
-  echo "core dead: no supply rejection figure"
+  echo "dead operating point: no supply rejection figure"
 end
 .endc
 .end

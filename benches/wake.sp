@@ -160,6 +160,11 @@ set trip_end_v = $&trip_end
 set gate_end_v = $&gate_end
 set half_v = $&half
 reset
+
+* Source stepping, not gmin stepping, where Newton from the nodesets fails:
+* at ss, 3.6 V, -40 C gmin stepping ends on a false state of the string with
+* TOP at 6.1 V and no output current
+option gminsteps=0
 op
 let io_tran_s = $io_tran_v
 let trip_end_s = $trip_end_v
