@@ -636,6 +636,29 @@ picofarads of cascode gate, so GC might not reach VSS within a 1 us EN-low
 pulse, and the wake spike of the first cut would return on the rewake. No
 fix has been tried. The case stays listed as open.
 
+12.4 The wake bench's reference point at ss, 3.6 V, -40 C
+----------------------------------------------------------
+
+At ss, 3.6 V, -40 C the wake bench printed no figure: its transient settled
+at 13.73 uA, but the operating point that the final Io is checked against
+gave 3.6 pA (the pending list had it as 3.6 uA). In that point TOP sat at
+6.07 V, above the supply, with the OTA output at VSS, which is the string's
+false xhigh state of note 4.1.1 again (a development deck of that operating
+point, run with signoff's own ngspice settings). Newton from the nodesets
+does not converge there, and the gmin stepping that ngspice tries next ends
+in the false state, while source stepping finds the woken one. Moving the
+taps above the closed switch to their share of TOP in the nodesets fixed it
+with the values typed as numbers, but not with the same values written as
+an expression, so that fix depended on the third digit of a start value and
+was dropped. The bench now sets ``gminsteps=0`` for its reference point
+alone, and at that crossing reads 6.67 us and 13.73 uA, the transient's Io
+(``signoff sim`` of the crossings configuration, 2026-12-25). A development
+deck run without signoff's ngspice settings (``ngbehavior=hsa`` among them)
+converged to the woken state where signoff's runs did not, so the decks of
+these notes are run with the same settings. The supply-rejection bench found
+the same false state there, and now prints the operating point's Io and gives
+no figure when the output side is dead.
+
 13 Real-number model
 ====================
 
