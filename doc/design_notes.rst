@@ -655,9 +655,11 @@ alone, and at that crossing reads 6.67 us and 13.73 uA, the transient's Io
 (``signoff sim`` of the crossings configuration, 2026-12-25). A development
 deck run without signoff's ngspice settings (``ngbehavior=hsa`` among them)
 converged to the woken state where signoff's runs did not, so the decks of
-these notes are run with the same settings. The supply-rejection bench found
-the same false state there, and now prints the operating point's Io and gives
-no figure when the output side is dead.
+these notes are run with the same settings. A supply-rejection deck of the
+review found the same false state there. The psrr bench itself reads
+13.73 uA and -23.3 dB at 1 MHz at that crossing (``signoff sim``,
+2026-12-25), and it now prints the operating point's Io and gives no figure
+when the output side is dead.
 
 13 Real-number model
 ====================
