@@ -26,6 +26,11 @@ vrep3  rep_ib_ota VSS 2.5
 lbreak vg vgl 1e9
 cdrive vgl vac 1
 vac    vac VSS dc 0 ac 1
+
+* The bias side's own gate-line diode sources its current through the break,
+* which would leave MN3 at twice its closed-loop current and gm. ihold takes
+* that current back, so MN3 carries only the replica's diode current.
+ihold  vgl VSS dc 0
 .ends hurvane_open
 
 * Supply, enable, code 0111 (DC: an operating point sees t = 0)
@@ -53,6 +58,19 @@ xdut vdd 0 en trim0 trim1 trim2 trim3 iout hurvane_open
 
 .control
 op
+
+* MN3 at its closed-loop current: ihold takes the break's current, twice
+set hold = 0
+foreach pass 1 2
+  let i_next = $hold - @l.xdut.lbreak[i]
+  set hold = "$&i_next"
+  alter @i.xdut.ihold[dc] = $hold
+  op
+end
+let i_break = @l.xdut.lbreak[i]
+echo "i_hold = $hold"
+print i_break
+
 let i_core = (v(xdut.vbg) - v(xdut.va))/r2a
 print i_core
 if i_core > 1e-6

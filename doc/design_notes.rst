@@ -575,6 +575,21 @@ the transmission-gate bypass that the review asked for, tt read 5.88 us and
 ss_cold 8.16 us. The limit is the core loop's crossover of 0.25 to 0.28 MHz
 and the core's overshoot after the trip (review of the change, S4 and S7).
 
+11.10 The loop-gain bench ran MN3 at twice its current
+-----------------------------------------------------
+
+stab_core breaks the loop at vg with an inductor and drives the bias side
+(vgl) through a capacitor. Both sides carry a gate-line diode, and the bias
+side's diode returned its current through the inductor into MN3, so MN3 ran
+at 8 uA with DRIVE at 1.74 V against 4 uA and 1.455 V in the closed loop
+(operating points of a development copy, tt). Its gm was 16.4 uS against
+11.7 uS, and the bench read a crossover of 0.28 MHz where the closed loop
+has 0.20 MHz. A current sink (ihold) on vgl now takes the break's current
+back in two operating-point passes, and the bench reads 0.20, 0.18 and
+0.20 MHz with 64.5, 63.5 and 65.0 degrees on the second cut's loop
+(stab_core at tt, ss_cold, ff_hot, 2026-12-25, development copies; tt
+repeated with ``signoff sim``). The wake's ringing near 0.22 MHz agrees.
+
 12 Crossings
 ============
 
