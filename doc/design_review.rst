@@ -456,7 +456,9 @@ ss_cold, where the row reads 19.2% (18.5% before the switch), the peak is TOP
 following the core's own overshoot after the trip (S4). The crossing's
 waveform was not plotted. At ss, 3.6 V, -40 C the wake bench's own check failed, because its
 operating point after the transient converged to a false state with Io at
-3.6 uA, while the transient settled at 13.73 uA. The wake time there (6.67 us)
+3.6 pA (first written here as 3.6 uA), while the transient settled at
+13.73 uA. The bench's reference point now steps the source instead of gmin
+there (design notes, section 12.4). The wake time there (6.67 us)
 was read by the settling script from the transient that the bench wrote
 before its check. The core loop's phase margin is lowest at ss, 3.6 V, -40 C (51.8 deg),
 and the V-I loop's at ff, 2.7 V, 125 C (50.7 deg).
