@@ -232,6 +232,80 @@ the string taps at 7.3 V and 31.9 V, a false solution of the xhigh model that
 the floating taps kept. The ramp bench now steers the taps and TOP to VSS for
 that operating point, and Io reads 13.72 uA after each ramp.
 
+5.6 A landing start-up, built on a development branch and not landed
+----------------------------------------------------------------------
+
+The start-up of the second cut stops its injector about 50 ns after the
+sense passes its threshold, while vg falls at about 10 V/us, so the core
+runs at 3.58, 4.3 and 1.9 times its woken current at the trip (wake at tt,
+ss_cold and ff_hot, 2026-12-25), and the wake is the amplifier's recovery
+from that overdrive. A start-up that lands the core at its operating point
+was built on a development branch in four rounds, after the review of
+section 8 of the design review. Each round was judged by ``signoff sim`` of
+the wake, ramp, startup, supply and pd benches on its own netlists
+(schematic, 2026-12-25). It did not land, because its last form breaks rows
+that the present start-up meets. Its parts and what each round found are
+given here, for the next attempt.
+
+The landing start-up shares a capacitor (31x31 um MIM, about 2 pF, held at
+VSS with EN low) onto vg at EN, which drops vg by about 0.34 of VDD, still
+above the landing at 3.6 V. A boost of four units of a reference current (an
+NMOS threshold over an xhigh resistor, 25 to 57 uA over the corners, the
+bounded source that the review asked for) pulls vg until a second sense copy
+reads about half the woken current. A transconductor on VA and VB (a 24/2 um
+PMOS pair whose output pulls and pushes vg equally at balance) then holds vg
+at the core's balance, so the landing no longer depends on a decision's
+delay. A replica of MPD and MN3 (16 and 8 units) holds DRIVE at MN3's woken
+current until the trip, and the latch trips on a current comparator at 0.9
+of the pair's VB-side current, with a core-alive sense and an
+amplifier-ready term.
+
+The failures met, with their causes:
+
+* After the share at ss_cold, vg sat 0.84 V below VDD, where MP0 conducts
+  almost nothing, VA and VB both read near VSS and the pair read balance,
+  so the finish moved vg at 0.35 V/us and the trip came 1.9 us after EN.
+  The boost until the core is alive fixed it.
+* VA - VB lags the core current by 50 to 100 ns while the Q2 side charges,
+  so with four times the pair's current at the output, vg parked up to
+  50 mV past its landing (1.3 times the woken current at the trip). The
+  output gain of two and the trip at 0.9 of the VB side fixed it.
+* With the amplifier-ready term on vg, the latch tripped at 0.5 V of supply
+  on the 100 ms ramp with a dead core (vg follows a low supply, and leakage
+  set the alive and balance terms), TRIP rose twice on the 1 ms ramp, and
+  the power-cycle window ended in a false solution of the core's xhigh
+  resistors with VA at -1.6 MV and Io at 28.3 uA. With the term on D2, every
+  ramp tripped once at the three corners, but the trip then waits for D2,
+  which waits for the amplifier's common source S (the pair's n-well and
+  3000 um2 of pair gate) to rise from VSS on the tail current. The injection
+  took 1.80, 4.04 and 0.85 us against the 0.5 us that the inject_time row
+  holds. At tt D2 stayed near VSS for 1.3 us after EN, while the
+  transconductor held the core at about 0.7 of its woken current.
+* The core-alive inverter and its clamp conducted together whenever the
+  injector was off: 209 uA of supply current at tt and 174.7 uA in
+  power-down at ff_hot. A series PMOS cut by the clamp's gate fixed it
+  (53.0 uA and 23.5 nA), but after that change the latch did not trip on the
+  1 ms ramp at ff_hot (ramp, 2026-12-25), which was not read further.
+* A charge shared onto S at EN (46x46 um) and onto D2 (19x19 um) brought the
+  wake at tt to 1.35 us with the trip at 0.97 of the woken current, but Io
+  overshot by 21.4%, the injection at ss_cold still took 2.4 us (D2 landed
+  at 0.88 V, below the ready device's threshold at -40 C, and S at 1.1 to
+  1.5 V against 2.11 V woken, because the share scales with VDD), and at
+  ff_hot the trip fell to 0.61 of the woken current with Io's onset at
+  1.59 us (development copies of the wake bench).
+
+With the D2 term and the series PMOS, the landing start-up met
+trip_core_ratio at every corner and at ff, 2.7 V (0.99, 0.91, 0.86 and
+0.80), woke in 5.69, 7.18 and 4.88 us, with Io overshoot of 2.4 to 3.4%, one
+injection, and idd and ipd met. An OTA tail boost until the trip (three
+copies of MPO on vg, switched off by TRIP) brought Io above half its final
+value within 0.51 to 0.70 us with that start-up, against 1.19 us at ss_cold
+without it. Supply rejection at 1 MHz on that branch, before the series
+PMOS, read -20.2, -19.4 and -21.3 dB (-19.6 dB at ff, 2.7 V), missing
+-20 dB at ss_cold and at the crossing, and was not run after it. The smaller replica,
+the 1 s and 30 ms ramps, the mismatch samples and the model were not run on
+the landing start-up.
+
 6 Sign-off runs
 ===============
 
@@ -590,6 +664,38 @@ back in two operating-point passes, and the bench reads 0.20, 0.18 and
 (stab_core at tt, ss_cold, ff_hot, 2026-12-25, development copies; tt
 repeated with ``signoff sim``). The wake's ringing near 0.22 MHz agrees.
 
+11.11 Faster core loops tried
+----------------------------
+
+With the loop-gain bench of 11.10, several faster core loops were built on
+development branches (stab_core, psrr and wake, ``signoff sim``,
+2026-12-25). Four MPD units and two MN3 units (the gate line's pole at
+2.0 MHz at tt and 1.65 MHz at ss_cold), MN2 at 8/4 um, a 1 pF Miller
+capacitor with a 0.35/15 um xhigh zero resistor and a 0.13 pF load filter
+gave 1.05, 1.05 and 0.91 MHz with 74.5, 72.9 and 76.0 degrees, but supply
+rejection at 1 MHz fell to -14.9, -14.1 and -14.5 dB (-13.7 dB at ff,
+2.7 V). Rippling one group of cells at a time (ss_cold, a 0.51 MHz loop)
+put the OTA, V-I stage and string at a fixed -25.8 dB, the bias cell at
+-29.0 dB and the amplifier at -30.5 dB, of which the amplifier's bias floor
+is about -26 dB, so supply rejection loses about 1 dB per 0.1 MHz of
+crossover above 0.35 MHz at ss_cold. The fastest loop that keeps -20 dB
+everywhere is near 0.47 to 0.53 MHz (CC 26 to 27 um with the zero resistor
+and the original 60 um floor pieces, at least 86 degrees, -20.6 dB at
+ss_cold). With the overdriven start-up every such loop failed a wake row
+(15.5 us at ss_cold, or Io's onset at 2.57 us at ff_hot, or 22.1% overshoot),
+because D1 (32 um2 of MN2 gate) jumps while D2 (800 um2 of mirror gate)
+charges from half the tail current, MN2 pulls DRIVE to 0.2 to 0.6 V and the
+core nearly dies. Joining D1 to D2 until the trip fixed that (2.0, 3.2 and
+1.6 us), but Io then overshot by 84% at tt. On the landing start-up of 5.6
+the 0.5 MHz loop with D1 and D2 joined woke in 2.20, 3.50 and 1.68 us, with
+77.6% overshoot at tt and 25.2% at ss_cold and the trip at 0.69 of the woken
+current at ff_hot: at the trip S was at 0.45 V against 1.92 V woken, so the
+pair carried no current and the loop ran open until S came up. Raising S
+before the trip moved VA - VB by 30 to 70 mV through the pair's gates and
+misled the start-up. The core loop therefore stays at the second cut's
+sizes (0.20, 0.18 and 0.20 MHz, 64.5, 63.5 and 65.0 degrees), and these are
+the recorded attempts at the 3 us wake beside those of 11.9.
+
 12 Crossings
 ============
 
@@ -866,3 +972,23 @@ code. The next model bench read a step ratio of 1.0197 and a largest step of
 1.968% at tt, ss_cold and ff_hot, with the wake figures of 13.5 unchanged
 (model, 2026-12-25).
 
+13.8 A model of named states, tried and not landed
+--------------------------------------------------
+
+The model's Io stays at zero until 1.5 to 3 us while the transistors' Io is
+at about 11 uA from 0.6 us, because it scales Io with the core current,
+while Io follows TOP and TOP follows Vbg, which is far from proportional to
+the core current (at tt the core is at 0.31 of its woken current 1 us after
+EN while Vbg is already 0.86 V). A rewrite with named states (vg, DRIVE,
+VBL, the OTA output and the mirror gate), each driven by a table from a
+block run, with the load's release level removed, was built on a
+development branch with a shape figure (the largest difference of the
+model's and the transistors' Io at 1, 2 and 4 us, in % of the final Io). On
+the second cut it read 23.0, 11.1 and 37.1% for the shape and 39.7, 32.5 and
+53.9% for model_wake (model bench, tt, ss_cold, ff_hot, 2026-12-25), against
+16.3, 16.1 and 11.2% for the landed model in the previous landing's release
+run, so it was not landed.
+Its open causes were a start-up block run without the gate line's diode and
+MN3, which trips at a different gate line from the whole circuit (1.41 V
+against 1.57 V at tt), and no state for D2, which collapses after the
+overdriven trip and takes about 1 us at tt to recover.

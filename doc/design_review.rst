@@ -199,7 +199,7 @@ is ff, 2.7 V, 125 C.
      - serious
      - vg is a diode node referenced to VDD with 3 pF to VDD. The plan's RC filter was tried first and could not hold the loop (design notes, section 11.1).
      - psrr (psrr_1mhz), stab_core
-     - Io per volt of supply at 1 MHz -22.8, -21.7 and -23.9 dB against 16 uA/V (-66.0, -62.7 and -63.3 dB at 100 Hz, -57.3, -56.2 and -55.1 dB at 10 kHz). The worst point of the sweep is -13.8, -11.6 and -13.5 dB near 5, 4.5 and 6.3 MHz, above the row's frequency. Core loop 58.0, 55.5 and 60.4 deg at 0.28, 0.25 and 0.27 MHz.
+     - Io per volt of supply at 1 MHz -22.8, -21.7 and -23.9 dB against 16 uA/V (-66.0, -62.7 and -63.3 dB at 100 Hz, -57.3, -56.2 and -55.1 dB at 10 kHz). The worst point of the sweep is -13.8, -11.6 and -13.5 dB near 5, 4.5 and 6.3 MHz, above the row's frequency. Core loop 58.0, 55.5 and 60.4 deg at 0.28, 0.25 and 0.27 MHz, as read before the loop-gain bench's break was corrected (design notes, section 11.10); the corrected bench reads 64.5, 63.5 and 65.0 deg at 0.20, 0.18 and 0.20 MHz.
    * - C4
      - Io peaked at 6 times its final value at every wake, from the output cascodes' release.
      - serious
@@ -291,7 +291,7 @@ seven faults. Each is kept below with the answer to it.
      - Both are built (C2 and C4 in section 4).
      - ramp and wake, section 4.
    * - S7
-     - The plan's budgets are missed: core loop UGB 0.25 to 0.28 MHz against 1 MHz, wake against 3 us.
+     - The plan's budgets are missed: core loop UGB 0.25 to 0.28 MHz against 1 MHz (0.18 to 0.20 MHz with the corrected loop-gain bench of design notes, section 11.10), wake against 3 us.
      - minor
      - Recorded. Three attempts at the wake are in the design notes (section 11). The 3 us stretch row is missed.
      - wake: 5.85, 8.69 and 4.71 us; wake_fast missed at every corner.

@@ -181,11 +181,16 @@ until 0.57 us, when the output path turns on and Io steps to about 12 uA; from
 there it follows TOP: it dips to 9.7 uA at 2.2 us, peaks at 16.7 uA (5.4% over
 its final value) at 4.5 us, and is within 2% of 15.84 uA from 5.86 us
 (development copy of the wake bench at tt, 2026-12-25, with the amplifier's
-common source pulled to VSS in power-down). The core loop's crossover near 0.27 MHz sets this time.
+common source pulled to VSS in power-down). The core loop's crossover near 0.20 MHz sets this time.
 
 The latch's arm-side pull-up is far stronger than its trip-side pull-up, so a
-supply that rises with EN tied high leaves it armed however slowly it rises,
-and the start-up then runs as the supply comes up.
+supply that rises with EN tied high leaves it armed, and the start-up then
+runs as the supply comes up. On the ramp bench's ramps (100 us, 1 ms with a
+power cycle, 100 ms) TRIP rises once at every corner, at 1.33 to 2.16 V of
+supply. At ss, -40 C the decision is slow on ramps of 30 ms or more: on the
+100 ms ramp TRIP spends 6.25 us between 30 and 70% of the supply (ramp,
+2026-12-25), and the review of the second cut found it hanging for about
+25 ms on ramps of 30 ms to 1 s, with TRIP rising twice.
 
 ## 6 Files
 
@@ -233,7 +238,7 @@ capacitors low, Io overshoots by 20.1% at wake, and at the slow crossing at
 3.6 V the wake bench's check lands on a false operating point. Three faults
 found by the review of the start-up are still open. Each is a row of
 `signoff/pending` with its reason. Of the stretch rows, the wake misses 3 us
-at every corner (it is set by the core loop's 0.27 MHz crossover), and the
+at every corner (it is set by the core loop's 0.20 MHz crossover), and the
 .noise estimate of Io noise misses 10 pA/rtHz at every corner, mostly from
 the core's pnp flicker noise and the error amplifier.
 
