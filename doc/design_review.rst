@@ -462,3 +462,76 @@ there (design notes, section 12.4). The wake time there (6.67 us)
 was read by the settling script from the transient that the bench wrote
 before its check. The core loop's phase margin is lowest at ss, 3.6 V, -40 C (51.8 deg),
 and the V-I loop's at ff, 2.7 V, 125 C (50.7 deg).
+
+8 Review of the change to the wake's landing
+============================================
+
+The change that makes the wake a landing (a charge shared onto vg at EN, a
+slow finish, a trip on the core's own balance, the amplifier's slow states
+handed over near their woken values, and a faster core loop) was reviewed
+before it was built, by a reader who had only the specification and the plan
+with the change. The reader ran single-device decks of the kit and a core
+with a stand-in comparator at tt, ss, -40 C and ff, 125 C at 2.7 and 3.6 V,
+and worked the rest by hand. Each finding is kept below with the answer to
+it and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by and result
+   * - V1
+     - The ±25% current window at the landing is about ±40 mV of vg at tt but only -31/+27 mV at ss_cold and -77/+70 mV at ff_hot. A stand-in comparator (12/6 um pair, one vg unit as tail) decided in 64 ns at tt and 115 ns at ss, 2.7 V, -40 C with vg moving at 1 V/us, while VA - VB crossed zero 22 to 36 mV of vg early, so the stop landed at 1.16 times the woken current at tt and 1.80 at ss_cold; 3 sigma of offset adds 18 mV of vg at -40 C.
+     - fatal
+     - The finish became a transconductor on VA and VB that holds vg at the balance (the review's own alternative), so the landing does not depend on a decision's delay; the latch records the balance at 0.9 of the pair's VB-side current.
+     - wake, trip_core_ratio (a project row, 0.75 to 1.25): the second cut, which is what landed, reads 3.58, 4.3 and 1.9 and misses. The landing start-up, built on a development branch (design notes, section 5.6), read 0.99, 0.91, 0.86 and 0.80 at ff, 2.7 V, but did not land.
+   * - V2
+     - An NMOS finisher gated from EN gives 4.5 to 18.8 uA over the corners, about 2 V/us at ss, 3.6 V, -40 C, where the stop landed 2.75 times past.
+     - serious
+     - The boost is four units of a reference current, an NMOS threshold over an xhigh resistor.
+     - startup bench on the development branch: 38.2, 25.3 and 56.5 uA (44.4 uA at ff, 2.7 V). The second cut's injector, which landed, reads 35.0, 26.1 and 31.3 uA.
+   * - V3
+     - A smaller CF with CS fixed at 1.5 pF would drop vg 1.62 V at 3.6 V, past every landing.
+     - serious
+     - CF is unchanged. CS (31x31 um) carries its sizing rule, about 0.47 of the rest of vg's capacitance, beside it.
+     - Development branch: the share leaves vg above the landing at 3.6 V (trip_core_ratio at ff_hot 0.86).
+   * - V4
+     - A comparator that drives the injector directly parks at the injector's threshold on a 1 s ramp, and TRIP may never rise.
+     - serious
+     - Only the latch's output stops the finisher and opens the share switch.
+     - ramp (trip_rises, a project row of exactly 1): the second cut reads 1 on every ramp at the three corners. The 1 s ramp was not run.
+   * - V5
+     - A comparator resolves from VDD 1.50 to 1.57 V with vg held low, where the amplifier cannot hold the loop.
+     - serious
+     - The trip needs an amplifier-ready term, first on vg, then on D2.
+     - ramp on the development branch: with the term on vg the latch tripped at 0.5 V of supply on a dead core; with the term on D2 every ramp tripped once at 1.73 to 2.21 V, but the injection then waited for the amplifier (1.80, 4.04 and 0.85 us against 0.5 us), which is why the branch did not land.
+   * - V6
+     - A single-stage comparator's "continue" level (1.42 V at ff, 3.6 V, 125 C) sits below an inverter's threshold.
+     - serious
+     - The decision is a current comparison on the transconductor's mirror, followed by inverters referenced to VDD.
+     - Development branch: one injection at every corner and at ff, 2.7 V.
+   * - V7
+     - The net finishing current is the finisher's plus MN3's less MPD's, and DRIVE's shared charge follows VDD, so at ff, 2.7 V, 125 C vg can stall short of the landing.
+     - serious
+     - A replica of MPD and MN3 holds DRIVE at MN3's woken current until the trip.
+     - Development branch: MN3 within 4% of MPD at tt and ss_cold, trip_core_ratio 0.80 at ff, 2.7 V.
+   * - V8
+     - The finish at ss_cold, 2.7 V is 0.53 V, over the 0.5 us budget at 1 V/us.
+     - minor
+     - The boost carries vg until the core is alive, and the transconductor finishes.
+     - inject_time on the development branch: 0.255, 0.470 and 0.197 us with the term on vg; 1.80, 4.04 and 0.85 us with the term on D2.
+   * - V9
+     - For 60 degrees at 1 MHz the gate line's pole must be at least 1.73 MHz at ss_cold (about four MPD units); the plan did not state it.
+     - minor
+     - Four MPD and two MN3 units were built with a faster loop on a development branch. Supply rejection at 1 MHz limits the crossover to about 0.5 MHz, and the faster loops failed the wake rows, so the loop stays at the second cut's sizes.
+     - stab_core and psrr (design notes, section 11.11): 1.05, 1.05 and 0.91 MHz with -14.9, -14.1 and -14.5 dB; the landed loop reads 0.20, 0.18 and 0.20 MHz with 64.5, 63.5 and 65.0 degrees (stab_core with the corrected break of section 11.10).
+
+The review also found sound the share's arithmetic at a fixed CF, MP0's
+source-gate voltages at the landing (1.329, 1.373 and 1.342 V), the share's
+ratio over the capacitor corners and during a ramp, a few mV of switch
+charge injection, the static tracking of the balance over temperature, and
+the supply-current headroom. It did not run a whole-IP transient.
