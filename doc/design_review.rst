@@ -284,7 +284,7 @@ seven faults. Each is kept below with the answer to it.
      - The inner positive loop through the amplifier's bias is unfiltered while the bypass is closed, and the filter pole spreads over 54 to 139 kHz with the passives.
      - serious
      - Partly answered: the bypass opens at the trip. stab_core was not run with the bypass closed, nor at crossings of resistors and capacitors at both temperatures other than those of section 7.
-     - stab_core: 58.0, 55.5 and 60.4 deg with the filter in, and 51.8 deg at ss, 3.6 V, -40 C (section 7).
+     - stab_core: 58.0, 55.5 and 60.4 deg with the filter in, and 51.8 deg at ss, 3.6 V, -40 C (section 7). With the bypass closed (a development copy of stab_core with TRIP held at VSS, on the corrected break of design notes 11.10, 2026-12-25) the loop reads 44.2, 40.9 and 50.0 deg at 0.26, 0.22 and 0.26 MHz, against 64.5, 63.5 and 65.0 deg with the filter in, so before the trip the loop has less than the 45 deg of core_pm at tt and ss_cold. It stays listed.
    * - S6
      - Repairs 2 and 4 of the first cut's review were not in the change.
      - serious
