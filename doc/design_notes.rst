@@ -293,6 +293,16 @@ The failures met, with their causes:
   1.5 V against 2.11 V woken, because the share scales with VDD), and at
   ff_hot the trip fell to 0.61 of the woken current with Io's onset at
   1.59 us (development copies of the wake bench).
+* The last round found two more waits. With EN low, VBP (the tail's gate
+  bias) is held at VDD, and until the trip the bypass hangs the load
+  filter's capacitor on it, so VBP falls at about 3 V/us and the tail
+  carries little current for the first 0.4 us. At ss_cold the core-alive
+  sense also comes true only 0.7 to 1.0 us after EN, while the transconductor
+  brings the core from 0.65 to 0.90 of its woken current. A pull-down on VBP
+  until the tail conducts, a tail boost and a clamp on D1 were tried in
+  development copies: the nearest case gave 0.52, 2.43 and 0.70 us of
+  injection, the boost traded the trip ratio (0.71 at tt, 0.54 at ff_hot),
+  and the D1 clamp gave 34 to 144% overshoot.
 
 With the D2 term and the series PMOS, the landing start-up met
 trip_core_ratio at every corner and at ff, 2.7 V (0.99, 0.91, 0.86 and
