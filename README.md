@@ -44,16 +44,17 @@ The signal path is shown below.
 ## 2 Results
 
 The table gives every row of the specification, and the project's own rows,
-as measured by `signoff run --release signoff/hurvane.toml` on 2026-12-25,
-on the landing that added the model, the datasheet and the drawn
-schematics. Its verdict was SIGNOFF PASS (32 rows, three planted faults
-caught). In every bench the bandgap core and the amplifier's input pair are
-simulated from their extracted layouts (capacitance only) and every other
-cell from its schematic with estimated wire loads; signoff prints such
-figures as "schematic", because not every cell is drawn. The model's rows
-are the real-number model's figures, fitted to block runs of the same
-netlists. The datasheet (doc/datasheet.rst) gives the same figures with
-each row's source.
+as measured by `signoff run signoff/hurvane.toml` on 2026-12-25, on this
+landing. Its verdict was SIGNOFF OPEN: every row holds except two project
+rows of the wake's landing, trip_core_ratio and wake_fast_mc, which stand in
+`signoff/pending` with their reasons, and the three planted faults of the
+configuration were caught. In every bench the bandgap core and the
+amplifier's input pair are simulated from their extracted layouts
+(capacitance only) and every other cell from its schematic with estimated
+wire loads; signoff prints such figures as "schematic", because not every
+cell is drawn. The model's rows are the real-number model's figures, fitted
+to block runs of the same netlists. The datasheet (doc/datasheet.rst) gives
+the same figures with each row's source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -68,14 +69,22 @@ each row's source.
 | trim_span (%) | ≤ 1 | 0.960 | 0.017 | 0.029 | met |
 | io_typ (uA) | 15.52 to 16.48 | 15.84 | | | met |
 | io_corners (uA) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
-| core_pm (deg) | ≥ 45 | 58.0 | 55.5 | 60.4 | met |
+| core_pm (deg) | ≥ 45 | 64.5 | 63.5 | 65.0 | met |
 | vi_pm (deg) | ≥ 45 | 55.8 | 62.8 | 49.2 | met |
 | startup_ramp (uA, after each of four rises) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
-| model_wake (%) | ≤ 20 | 16.3 | 16.1 | 11.2 | met (on timing, not on the waveform's shape) |
+| model_wake (%) | ≤ 20 | 3.8 | 13.1 | 4.9 | met (on timing, not on the waveform's shape) |
 | wake_fast (us), stretch | ≤ 3 | 5.85 | 8.69 | 4.71 | missed |
 | io_noise (pA/rtHz), stretch | ≤ 10 | 24.8 | 22.8 | 26.6 | missed, a .noise estimate |
 
-The project's own rows hold the start-up and the mismatch, as follows.
+The core loop's phase margin is read by the loop-gain bench with its break
+corrected in this landing (design notes, section 11.10), so it is higher
+than the 58.0, 55.5 and 60.4 degrees that the previous landing printed, at a
+crossover of 0.20, 0.18 and 0.20 MHz instead of 0.28, 0.25 and 0.27 MHz. The
+model takes that crossover from the same bench, so its wake moved closer to
+the transistors'.
+
+The project's own rows hold the start-up, the wake's landing and the
+mismatch, as follows.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff, 2.7 V |
 |---|---|---|---|---|---|
@@ -83,16 +92,25 @@ The project's own rows hold the start-up and the mismatch, as follows.
 | d1_min (V) | ≥ -0.1 | -0.004 | -0.003 | -0.039 | -0.031 |
 | inject_time (us) | ≤ 0.5 | 0.19 | 0.29 | 0.18 | |
 | trip_delay (us) | ≤ 0.5 | 0.005 | 0.001 | 0.008 | |
-| io_overshoot (%) | ≤ 20 | 5.4 | 19.3 | 4.1 | |
+| trip_core_ratio | 0.75 to 1.25 | 3.58 | 4.30 | 1.89 | 1.21 |
+| io_half (us) | ≤ 1 | 0.57 | 0.63 | 0.64 | 0.70 |
+| io_overshoot (%) | ≤ 20 | 5.4 | 19.2 | 4.1 | |
 | rewake (us, after 1 us of EN low) | ≤ 10 | 5.54 | 8.23 | 4.43 | |
 | rewake_pulses | exactly 1 | 1 | 1 | 1 | |
-| psrr_1mhz (dB against 16 uA/V) | ≤ -20 | -22.8 | -21.7 | -23.9 | |
+| trip_rises (each ramp) | exactly 1 | 1 | 1 | 1 | |
+| psrr_1mhz (dB against 16 uA/V) | ≤ -20 | -22.8 | -21.7 | -23.9 | -21.5 |
 | startup_inject (uA) | 12 to 80 | 35.0 | 26.1 | 31.3 | 15.8 |
 | startup_trip_margin (V) | ≥ 0.15 | 0.66 | 0.22 | 1.29 | |
 | model_inject_time (us, the model's) | ≤ 0.5 | 0.13 | 0.20 | 0.13 | |
 | wake_mc (us, 10 samples) | ≤ 10 | | 8.48 to 9.28 | 4.67 to 4.78 | |
+| wake_fast_mc (us, 10 samples) | ≤ 3.5 | | 8.48 to 9.28 | 4.67 to 4.78 | |
 | inject_pulses_mc (10 samples) | exactly 1 | | 1 | 1 | |
 | io_trim_err_mc (%, 10 samples) | ≤ 4 | 0.32 to 1.31 | 0.79 to 1.96 | 0.30 to 1.51 | |
+
+trip_core_ratio (missed at the three corners, met at ff, 2.7 V) and
+wake_fast_mc (missed) are pending. trip_core_ratio is the core current when
+the start-up's latch trips over its woken value: the second cut's start-up
+carries the core well past its operating point before it lets go.
 
 The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, resistors and
 capacitors high) and ff_hot (3.6 V, 125 C, resistors and capacitors low).
@@ -226,21 +244,28 @@ The project is laid out as follows.
 
 ## 7 Open items
 
-The real-number model's wake is within 16.3, 16.1 and 11.2% of the
-transistors' at tt, ss_cold and ff_hot, but it meets the model_wake row on
-timing rather than on the waveform's shape (design notes, section 13.5). The
-trim's spare step is out of reach by analysis. The OTA tail misses its
-100 mV saturation margin at the fast, hot, low-supply corner and at three
-other crossings. Io pulses to about twice its value for a few tens of
-nanoseconds when EN falls, because the output cascode's power-down clamp
-empties its source node into IOUT. At the slow crossing with resistors and
-capacitors low, Io overshoots by 20.1% at wake, and at the slow crossing at
-3.6 V the wake bench's check lands on a false operating point. Three faults
-found by the review of the start-up are still open. Each is a row of
-`signoff/pending` with its reason. Of the stretch rows, the wake misses 3 us
-at every corner (it is set by the core loop's 0.20 MHz crossover), and the
-.noise estimate of Io noise misses 10 pA/rtHz at every corner, mostly from
-the core's pnp flicker noise and the error amplifier.
+The wake is not yet a landing. The start-up trips with the core at 3.58,
+4.3 and 1.9 times its woken current (trip_core_ratio), and the wake is the
+amplifier's recovery from that overdrive, set by the core loop's 0.20 MHz
+crossover. A start-up that lands the core at its operating point and faster
+core loops were built on development branches and did not land, because
+each broke a row that the present design meets (design notes, sections 5.6
+and 11.11; design review, section 8). The 3 us wake (wake_fast, a stretch
+row, and wake_fast_mc, a project row) is therefore missed. At ss, -40 C the
+latch decides slowly on supply ramps of 30 ms or more. The real-number
+model's wake is within 3.8, 13.1 and 4.9% of the transistors' at tt,
+ss_cold and ff_hot, but it meets the model_wake row on timing rather than on
+the waveform's shape (design notes, sections 13.5 and 13.8). The trim's
+spare step is out of reach by analysis. The OTA tail misses its 100 mV
+saturation margin at the fast, hot, low-supply corner and at three other
+crossings. Io pulses to about twice its value for a few tens of nanoseconds
+when EN falls, because the output cascode's power-down clamp empties its
+source node into IOUT. At the slow crossing with resistors and capacitors
+low, Io overshoots by 20.1% at wake. Three findings of the review of the
+second cut's start-up are still open. Each is a row of `signoff/pending`
+with its reason. The .noise estimate of Io noise misses its 10 pA/rtHz
+stretch row at every corner, mostly from the core's pnp flicker noise and
+the error amplifier.
 
 ## 8 Drawn core
 
