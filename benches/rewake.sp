@@ -39,6 +39,7 @@ let half = vdd_cs / 2
 meas tran io_before avg i(vio)           from=1u to=2u
 meas tran io_after  avg i(vio)           from=20u to=22u
 meas tran trip_low  min v(xdut.trip)     from=2u to=3u
+meas tran io_off_peak max i(vio)         from=2u to=3u
 
 * Injections after the second rise
 let gate = v(xdut.xsu.inject)
@@ -67,6 +68,14 @@ let io_after_ua = io_after * 1e6
 echo "io_before_ua = $&io_before_ua"
 echo "io_after_ua = $&io_after_ua"
 echo "trip_low_v = $&trip_low"
+
+* Io after EN falls, against the larger of Io before the fall and after the wake
+let io_reference = io_before
+if io_after > io_before
+  let io_reference = io_after
+end
+let io_disable_pct = (io_off_peak / io_reference - 1) * 100
+echo "io_disable_pct = $&io_disable_pct"
 
 * The waveform goes out now and is renamed only if every check passes
 wrdata rewake_tran.dat v(en) i(vio)

@@ -57,7 +57,7 @@ N 140 -150 220 -150 {}
 N 140 -150 140 -110 {}
 C {lab_pin.sym} 140 -110 0 1 {name=l5 sig_type=std_logic lab=GC}
 C {lab_pin.sym} 80 -100 0 1 {name=l6 sig_type=std_logic lab=GM}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -150 0 0 {name=MPS1 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -150 0 0 {name=MPS1 W=1 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 N -280 -180 -280 -420 {}
 N -280 -150 -260 -150 {}
 N -260 -150 -260 -180 {}
@@ -65,7 +65,8 @@ N -260 -180 -280 -180 {}
 C {lab_pin.sym} -320 -150 0 0 {name=l7 sig_type=std_logic lab=EN_I}
 N -280 -120 -280 -60 {}
 N -280 -60 -20 -60 {}
-T {mirror off with enable low} -260 -110 0 0 0.18 0.18 {}
+T {mirror off with enable low, L 4 um so} -260 -110 0 0 0.18 0.18 {}
+T {GM rises slowly and does not lift S2} -260 -95 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 260 0 0 {name=MNS3 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N -20 90 -20 160 {}
 N -20 160 220 160 {}
@@ -78,6 +79,17 @@ N 240 290 220 290 {}
 C {lab_pin.sym} 180 260 0 0 {name=l8 sig_type=std_logic lab=ENB_I}
 C {opin.sym} 560 160 0 0 {name=p_TOP lab=TOP}
 T {string held at VSS, not floating} 240 300 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 260 0 0 {name=MNS4 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 420 230 420 190 {}
+C {lab_pin.sym} 420 190 0 1 {name=l21 sig_type=std_logic lab=S2}
+N 420 290 420 420 {}
+N 420 260 440 260 {}
+N 440 260 440 290 {}
+N 440 290 420 290 {}
+C {lab_pin.sym} 380 260 0 0 {name=l22 sig_type=std_logic lab=ENB_I}
+T {S2 held at VSS, so MP4 is off before GC falls} 440 300 0 0 0.18 0.18 {}
+T {L 4 um: at 5 um GC falls first at ff_hot,} 440 315 0 0 0.18 0.18 {}
+T {at 0.5 um MP4 is cut fast enough to pulse} 440 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -270 0 0 {name=MP5 W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 200 0 1 {name=MN6 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 200 0 0 {name=MN7 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}

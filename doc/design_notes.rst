@@ -761,11 +761,8 @@ carry the pulse. Io is more than 5% above its value before the fall from 10.7 to
 47 ns after EN falls, and the extra charge delivered is 0.52 pC.
 
 The clamp on GC is there so that the cascodes conduct from the first moment
-of the next wake (design review of the first cut, repair 4). A weaker clamp
-would spread the same charge over a longer time, but GC carries several
-picofarads of cascode gate, so GC might not reach VSS within a 1 us EN-low
-pulse, and the wake spike of the first cut would return on the rewake. No
-fix has been tried. The case stays listed as open.
+of the next wake (design review of the first cut, repair 4), so it was kept.
+The fix, which holds S2 at VSS ahead of the clamp, is described in 12.5.
 
 12.4 The wake bench's reference point at ss, 3.6 V, -40 C
 ----------------------------------------------------------
@@ -791,6 +788,86 @@ review found the same false state there. The psrr bench itself reads
 13.73 uA and -23.3 dB at 1 MHz at that crossing (``signoff sim``,
 2026-12-25), and it now prints the operating point's Io and gives no figure
 when the output side is dead.
+
+12.5 S2 held at VSS in power-down
+---------------------------------
+
+The rewake bench now prints ``io_disable_pct``, the largest Io between EN's
+fall and its second rise over the larger of Io before the fall and Io after
+the second wake, less one. Before the fix it read 130, 94.8 and 129.4% at tt,
+ss_cold and ff_hot (rewake, ``signoff sim``, 2026-12-25).
+
+A development copy of the tt run with a 0 V source in each drain of MP2 and
+MP4 showed that the pulse is S2's charge. With GM steady at 2.20 V, the
+current out of MP2's drain terminal rose from 15.8 to 37.9 uA while S2 fell,
+so MP2's drain junction and channel take part in that charge. Three other
+results of these decks set the fix. A faster GM pull-up (MPS1 at 4/0.5 um)
+lifts S2 through MP2's gate-drain capacitance and still gave 128.5%. A fast
+pull-down on S2 (1/0.5 um) cuts MP4 within a nanosecond and gave 175%. A
+PMOS that ties GC to S2 with EN low gave 192%. MP4 must therefore turn off
+slowly, by its source, and before GC falls.
+
+S2 is now pulled to VSS by MNS4 (1/4 um NMOS, gate ENB_I). Its current is
+taken from MP4 first, so Io falls at once, and S2 then falls until MP4 is
+off, before MNS2 brings GC down. MPS1 went from 1/1 to 1/4 um, so GM rises
+slowly and its coupling does not lift S2. The length of MNS4 sets the race
+with the clamp. The table below gives the development decks at ff_hot, with
+MPS1 at 1/4 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MNS4 (W/L, um)
+     - 1/3
+     - 1/4
+     - 1/5
+     - 1/6
+     - 1/8
+   * - io_disable_pct at ff_hot (%)
+     - 3.27
+     - 0.001
+     - 50.4
+     - 87.7
+     - 133.8
+
+The margin is narrow on the long side, because at 5 um GC falls before S2 at
+ff_hot. The signed-off figures with the fix are listed in the following table
+(``signoff sim``, 2026-12-25, ``--samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - io_disable_pct (%)
+     - 0.0
+     - 0.34
+     - 0.0
+   * - rewake (us)
+     - 5.55
+     - 8.23
+     - 4.43
+   * - wake (us)
+     - 5.84
+     - 8.70
+     - 4.71
+   * - io_overshoot (%)
+     - 5.36
+     - 18.18
+     - 4.13
+   * - io_half (us)
+     - 0.59
+     - 0.65
+     - 0.65
+
+GM now rises more slowly with EN low, so MP2 still conducts into MNS4 for a
+while. One microsecond after EN falls the supply carries 0.43, 0.56 and
+0.44 uA at tt, ss_cold and ff_hot (development decks), against 0.02 uA before,
+and GM is 3.23, 2.59 and 3.53 V. This current ends when GM reaches VDD and
+does not appear in the power-down operating point. Mismatch and the crossings
+were not run on this change.
 
 13 Real-number model
 ====================
