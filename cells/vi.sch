@@ -87,8 +87,8 @@ N 420 260 440 260 {}
 N 440 260 440 290 {}
 N 440 290 420 290 {}
 C {lab_pin.sym} 380 260 0 0 {name=l22 sig_type=std_logic lab=ENB_I}
-T {S2 held at VSS, so MP4 is off before GC falls} 440 300 0 0 0.18 0.18 {}
-T {L 4 um: at 5 um GC falls first at ff_hot,} 440 315 0 0 0.18 0.18 {}
+T {S2 to VSS with EN low, so its charge does not leave by IOUT} 440 300 0 0 0.18 0.18 {}
+T {L 4 um: at 5 um S2 lags GC at ff_hot,} 440 315 0 0 0.18 0.18 {}
 T {at 0.5 um MP4 is cut fast enough to pulse} 440 330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -270 0 0 {name=MP5 W=20 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 200 0 1 {name=MN6 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}

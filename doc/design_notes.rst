@@ -749,7 +749,7 @@ relied on.
 
 When EN falls, Io rises to 36.4, 26.7 and 42.0 uA at tt, ss_cold and ff_hot
 for 8 to 32 ns before it decays to zero (rewake, its waveform read at the
-pulse at 2 us). No row holds Io at disable.
+pulse at 2 us). No row held Io at disable then.
 
 A development copy of the rewake bench that saves the output mirror's nodes
 (ff_hot, 2026-12-25) shows the cause. ENB_I rises within 8 ns of EN's fall, and MNS2
@@ -801,18 +801,21 @@ A development copy of the tt run with a 0 V source in each drain of MP2 and
 MP4 showed that the pulse is S2's charge. With GM steady at 2.20 V, the
 current out of MP2's drain terminal rose from 15.8 to 37.9 uA while S2 fell,
 so MP2's drain junction and channel take part in that charge. Three other
-results of these decks set the fix. A faster GM pull-up (MPS1 at 4/0.5 um)
-lifts S2 through MP2's gate-drain capacitance and still gave 128.5%. A fast
-pull-down on S2 (1/0.5 um) cuts MP4 within a nanosecond and gave 175%. A
-PMOS that ties GC to S2 with EN low gave 192%. MP4 must therefore turn off
-slowly, by its source, and before GC falls.
+results of these decks set the fix. A faster GM pull-up (MPS1 at 4/0.5 um, MNS2 at
+1/4 um) lifts S2 through MP2's gate-drain capacitance and still gave 128.5%. A fast
+pull-down on S2 (1/0.5 um, MPS1 at 1/1 um) cuts MP4 within a nanosecond and
+gave 175%. A
+PMOS that ties GC to S2 with EN low gave 192%. MP4 must therefore be turned
+off by its source, over some nanoseconds, and no later than GC falls.
 
-S2 is now pulled to VSS by MNS4 (1/4 um NMOS, gate ENB_I). Its current is
-taken from MP4 first, so Io falls at once, and S2 then falls until MP4 is
-off, before MNS2 brings GC down. MPS1 went from 1/1 to 1/4 um, so GM rises
-slowly and its coupling does not lift S2. The length of MNS4 sets the race
-with the clamp. The table below gives the development decks at ff_hot, with
-MPS1 at 1/4 um.
+S2 is now pulled to VSS by MNS4 (1/4 um NMOS, gate ENB_I). It takes its
+current from S2 as soon as ENB_I rises, and S2 falls with GC towards IOUT's
+voltage, so MP4 runs out of drain-source voltage while GC is clamped and
+S2's charge goes to VSS. At tt, with EN falling from 2.00 to 2.01 us, Io is
+4.98 uA at 2.017 us and 0.90 uA at 2.022 us (development deck). MPS1 went from
+1/1 to 1/4 um, so GM rises slowly and its coupling does not lift S2. The
+length of MNS4 sets the race with the clamp. The table below gives the
+development decks at ff_hot, with MPS1 at 1/4 um and MNS2 at 1/1 um.
 
 .. list-table::
    :header-rows: 1
@@ -861,6 +864,28 @@ ff_hot. The signed-off figures with the fix are listed in the following table
      - 0.59
      - 0.65
      - 0.65
+   * - ipd (nA)
+     - 1.09
+     - 1.00
+     - 18.3
+   * - idd (uA)
+     - 53.0
+     - 35.2
+     - 86.8
+   * - vi_pm (deg)
+     - 55.8
+     - 62.8
+     - 49.2
+   * - psrr_1mhz (dB)
+     - -22.8
+     - -21.7
+     - -23.9
+   * - line_reg (%)
+     - 0.030
+     - 0.046
+     - 0.109
+
+At ff, 2.7 V io_half reads 0.71 us and psrr_1mhz -21.6 dB.
 
 GM now rises more slowly with EN low, so MP2 still conducts into MNS4 for a
 while. One microsecond after EN falls the supply carries 0.43, 0.56 and

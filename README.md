@@ -162,8 +162,9 @@ current. Trim code k closes the foot switch at tap k. The taps are spaced
 geometrically, so each code changes Io by 1.97%, and the typical part lies
 between codes 0111 and 1000.
 
-With EN low, vg and the mirror gate are held at VDD, the cascode gate, DRIVE,
-D1, D2 and the OTA output are clamped to VSS, the trim switches are open and
+With EN low, vg and the mirror gate are held at VDD, the cascode gate, the
+output cascode's source node S2, DRIVE, D1, D2 and the OTA output are clamped
+to VSS, the trim switches are open and
 the start-up latch is armed. No path from VDD to VSS conducts.
 
 The wake at tt runs as follows (wake bench, plotted from a development copy
@@ -231,9 +232,9 @@ transistors' at tt, ss_cold and ff_hot, but it meets the model_wake row on
 timing rather than on the waveform's shape (design notes, section 13.5). The
 trim's spare step is out of reach by analysis. The OTA tail misses its
 100 mV saturation margin at the fast, hot, low-supply corner and at three
-other crossings. Io pulses to about twice its value for a few tens of
-nanoseconds when EN falls, because the output cascode's power-down clamp
-empties its source node into IOUT. At the slow crossing with resistors and
+other crossings. The pull-down that keeps Io from pulsing when EN falls has
+little margin on its length at ff_hot and has not been run with mismatch or at
+the crossings. At the slow crossing with resistors and
 capacitors low, Io overshoots by 20.1% at wake, and at the slow crossing at
 3.6 V the wake bench's check lands on a false operating point. Three faults
 found by the review of the start-up are still open. Each is a row of
