@@ -891,8 +891,10 @@ GM now rises more slowly with EN low, so MP2 still conducts into MNS4 for a
 while. One microsecond after EN falls the supply carries 0.43, 0.56 and
 0.44 uA at tt, ss_cold and ff_hot (development decks), against 0.02 uA before,
 and GM is 3.23, 2.59 and 3.53 V. This current ends when GM reaches VDD and
-does not appear in the power-down operating point. Mismatch and the crossings
-were not run on this change.
+does not appear in the power-down operating point. With three mismatch
+samples io_disable_pct reads 0.36 to 0.63% at ss_cold and 0.0007% at ff_hot
+(rewake, ``--samples 3``, 2026-12-25). The crossings were not run on this
+change.
 
 13 Real-number model
 ====================
