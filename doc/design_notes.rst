@@ -893,8 +893,10 @@ while. One microsecond after EN falls the supply carries 0.43, 0.56 and
 and GM is 3.23, 2.59 and 3.53 V. This current ends when GM reaches VDD and
 does not appear in the power-down operating point. With three mismatch
 samples io_disable_pct reads 0.36 to 0.63% at ss_cold and 0.0007% at ff_hot
-(rewake, ``--samples 3``, 2026-12-25). The crossings were not run on this
-change.
+(rewake, ``--samples 3``, 2026-12-25). At the crossings it reads 5.71% at
+ss, 3.6 V, -40 C, above the 5% of the row, and at most 0.48% at the other five
+(rewake, ``signoff sim`` of the crossings configuration, 2026-12-25). That
+crossing is not mended.
 
 13 Real-number model
 ====================

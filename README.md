@@ -233,7 +233,8 @@ timing rather than on the waveform's shape (design notes, section 13.5). The
 trim's spare step is out of reach by analysis. The OTA tail misses its
 100 mV saturation margin at the fast, hot, low-supply corner and at three
 other crossings. The pull-down that keeps Io from pulsing when EN falls has
-little margin on its length at ff_hot and has not been run at the crossings. At the slow crossing with resistors and
+little margin on its length at ff_hot, and at ss, 3.6 V, -40 C Io still rises
+5.7% above its woken value when EN falls. At the slow crossing with resistors and
 capacitors low, Io overshoots by 20.1% at wake, and at the slow crossing at
 3.6 V the wake bench's check lands on a false operating point. Three faults
 found by the review of the start-up are still open. Each is a row of
