@@ -895,8 +895,10 @@ does not appear in the power-down operating point. With three mismatch
 samples io_disable_pct reads 0.36 to 0.63% at ss_cold and 0.0007% at ff_hot
 (rewake, ``--samples 3``, 2026-12-25). At the crossings it reads 5.71% at
 ss, 3.6 V, -40 C, above the 5% of the row, and at most 0.48% at the other five
-(rewake, ``signoff sim`` of the crossings configuration, 2026-12-25). That
-crossing is not mended.
+(rewake, ``signoff sim`` of the crossings configuration, 2026-12-25). A shorter MNS4
+makes that crossing worse (24.9% at 1/3 um and 71.0% at 1/2 um, development
+decks of that crossing), while a longer one fails at ff_hot, so the length
+alone cannot cover both. That crossing is not mended.
 
 13 Real-number model
 ====================
