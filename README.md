@@ -180,8 +180,9 @@ current. Trim code k closes the foot switch at tap k. The taps are spaced
 geometrically, so each code changes Io by 1.97%, and the typical part lies
 between codes 0111 and 1000.
 
-With EN low, vg and the mirror gate are held at VDD, the cascode gate, DRIVE,
-D1, D2 and the OTA output are clamped to VSS, the trim switches are open and
+With EN low, vg and the mirror gate are held at VDD, the cascode gate, the
+output cascode's source node S2, DRIVE, D1, D2 and the OTA output are clamped
+to VSS, the trim switches are open and
 the start-up latch is armed. No path from VDD to VSS conducts.
 
 The wake at tt runs as follows (wake bench, plotted from a development copy
@@ -258,9 +259,9 @@ ss_cold and ff_hot, but it meets the model_wake row on timing rather than on
 the waveform's shape (design notes, sections 13.5 and 13.8). The trim's
 spare step is out of reach by analysis. The OTA tail misses its 100 mV
 saturation margin at the fast, hot, low-supply corner and at three other
-crossings. Io pulses to about twice its value for a few tens of nanoseconds
-when EN falls, because the output cascode's power-down clamp empties its
-source node into IOUT. At the slow crossing with resistors and capacitors
+crossings. The pull-down that keeps Io from pulsing when EN falls has
+little margin on its length at ff_hot, and at ss, 3.6 V, -40 C Io still
+rises 5.7% above its woken value when EN falls. At the slow crossing with resistors and capacitors
 low, Io overshoots by 20.1% at wake. Three findings of the review of the
 second cut's start-up are still open. Each is a row of `signoff/pending`
 with its reason. The .noise estimate of Io noise misses its 10 pA/rtHz
