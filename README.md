@@ -48,7 +48,8 @@ as measured by `signoff run signoff/hurvane.toml` on 2026-12-25, on this
 landing. Its verdict was SIGNOFF OPEN: every row holds except two project
 rows of the wake's landing, trip_core_ratio and wake_fast_mc, which stand in
 `signoff/pending` with their reasons, and the three planted faults of the
-configuration were caught. In every bench the bandgap core and the
+configuration were caught. The run was made on this landing's final
+circuit, after the output mirror's power-down fix. In every bench the bandgap core and the
 amplifier's input pair are simulated from their extracted layouts
 (capacitance only) and every other cell from its schematic with estimated
 wire loads; signoff prints such figures as "schematic", because not every
@@ -61,10 +62,10 @@ the same figures with each row's source.
 | vbg_drift (ppm/C) | ≤ 60 | 7.17 | 6.81 | 6.68 | met |
 | vbg_mismatch (sigma/mean, 30 samples) | ≤ 0.01 | 0.0071 | | | met |
 | io_trim_err (%) | ≤ 4 | 1.46 | 1.13 | 0.57 | met |
-| wake (us) | ≤ 10 | 5.85 | 8.69 | 4.71 | met |
-| line_reg (%) | ≤ 0.5 | 0.030 | 0.046 | 0.083 | met |
+| wake (us) | ≤ 10 | 5.84 | 8.70 | 4.71 | met |
+| line_reg (%) | ≤ 0.5 | 0.030 | 0.046 | 0.109 | met |
 | idd (uA) | ≤ 110 | 53.0 | | | met |
-| ipd (nA) | ≤ 200 | | | 19.7 | met |
+| ipd (nA) | ≤ 200 | | | 18.3 | met |
 | trim_step (%) | ≤ 2 | 1.968 | 1.968 | 1.968 | met |
 | trim_span (%) | ≤ 1 | 0.960 | 0.017 | 0.029 | met |
 | io_typ (uA) | 15.52 to 16.48 | 15.84 | | | met |
@@ -72,8 +73,8 @@ the same figures with each row's source.
 | core_pm (deg) | ≥ 45 | 64.5 | 63.5 | 65.0 | met |
 | vi_pm (deg) | ≥ 45 | 55.8 | 62.8 | 49.2 | met |
 | startup_ramp (uA, after each of four rises) | 12.8 to 19.2 | 15.84 | 13.72 | 18.32 | met |
-| model_wake (%) | ≤ 20 | 3.8 | 13.1 | 4.9 | met (on timing, not on the waveform's shape) |
-| wake_fast (us), stretch | ≤ 3 | 5.85 | 8.69 | 4.71 | missed |
+| model_wake (%) | ≤ 20 | 3.6 | 13.0 | 4.9 | met (on timing, not on the waveform's shape) |
+| wake_fast (us), stretch | ≤ 3 | 5.84 | 8.70 | 4.71 | missed |
 | io_noise (pA/rtHz), stretch | ≤ 10 | 24.8 | 22.8 | 26.6 | missed, a .noise estimate |
 
 The core loop's phase margin is read by the loop-gain bench with its break
@@ -91,21 +92,22 @@ mismatch, as follows.
 | inject_pulses | exactly 1 | 1 | 1 | 1 | 1 |
 | d1_min (V) | ≥ -0.1 | -0.004 | -0.003 | -0.039 | -0.031 |
 | inject_time (us) | ≤ 0.5 | 0.19 | 0.29 | 0.18 | |
-| trip_delay (us) | ≤ 0.5 | 0.005 | 0.001 | 0.008 | |
-| trip_core_ratio | 0.75 to 1.25 | 3.58 | 4.30 | 1.89 | 1.21 |
-| io_half (us) | ≤ 1 | 0.57 | 0.63 | 0.64 | 0.70 |
-| io_overshoot (%) | ≤ 20 | 5.4 | 19.2 | 4.1 | |
-| rewake (us, after 1 us of EN low) | ≤ 10 | 5.54 | 8.23 | 4.43 | |
+| trip_delay (us) | ≤ 0.5 | 0.004 | 0.001 | 0.008 | |
+| trip_core_ratio | 0.75 to 1.25 | 3.61 | 4.30 | 1.90 | 1.21 |
+| io_half (us) | ≤ 1 | 0.59 | 0.65 | 0.65 | 0.71 |
+| io_overshoot (%) | ≤ 20 | 5.4 | 18.2 | 4.1 | |
+| rewake (us, after 1 us of EN low) | ≤ 10 | 5.55 | 8.23 | 4.43 | |
+| io_disable_pct (%, Io after EN falls) | ≤ 5 | 0.0 | 0.34 | 0.0 | |
 | rewake_pulses | exactly 1 | 1 | 1 | 1 | |
 | trip_rises (each ramp) | exactly 1 | 1 | 1 | 1 | |
-| psrr_1mhz (dB against 16 uA/V) | ≤ -20 | -22.8 | -21.7 | -23.9 | -21.5 |
+| psrr_1mhz (dB against 16 uA/V) | ≤ -20 | -22.8 | -21.7 | -23.9 | -21.6 |
 | startup_inject (uA) | 12 to 80 | 35.0 | 26.1 | 31.3 | 15.8 |
 | startup_trip_margin (V) | ≥ 0.15 | 0.66 | 0.22 | 1.29 | |
 | model_inject_time (us, the model's) | ≤ 0.5 | 0.13 | 0.20 | 0.13 | |
-| wake_mc (us, 10 samples) | ≤ 10 | | 8.48 to 9.28 | 4.67 to 4.78 | |
-| wake_fast_mc (us, 10 samples) | ≤ 3.5 | | 8.48 to 9.28 | 4.67 to 4.78 | |
+| wake_mc (us, 10 samples) | ≤ 10 | | 8.46 to 9.26 | 4.66 to 4.79 | |
+| wake_fast_mc (us, 10 samples) | ≤ 3.5 | | 8.46 to 9.26 | 4.66 to 4.79 | |
 | inject_pulses_mc (10 samples) | exactly 1 | | 1 | 1 | |
-| io_trim_err_mc (%, 10 samples) | ≤ 4 | 0.32 to 1.31 | 0.79 to 1.96 | 0.30 to 1.51 | |
+| io_trim_err_mc (%, 10 samples) | ≤ 4 | 0.28 to 1.39 | 0.73 to 1.91 | 0.36 to 1.53 | |
 
 trip_core_ratio (missed at the three corners, met at ff, 2.7 V) and
 wake_fast_mc (missed) are pending. trip_core_ratio is the core current when
@@ -254,7 +256,7 @@ each broke a row that the present design meets (design notes, sections 5.6
 and 11.11; design review, section 8). The 3 us wake (wake_fast, a stretch
 row, and wake_fast_mc, a project row) is therefore missed. At ss, -40 C the
 latch decides slowly on supply ramps of 30 ms or more. The real-number
-model's wake is within 3.8, 13.1 and 4.9% of the transistors' at tt,
+model's wake is within 3.6, 13.0 and 4.9% of the transistors' at tt,
 ss_cold and ff_hot, but it meets the model_wake row on timing rather than on
 the waveform's shape (design notes, sections 13.5 and 13.8). The trim's
 spare step is out of reach by analysis. The OTA tail misses its 100 mV
