@@ -237,7 +237,7 @@ that operating point, and Io reads 13.72 uA after each ramp.
 
 The start-up of the second cut stops its injector about 50 ns after the
 sense passes its threshold, while vg falls at about 10 V/us, so the core
-runs at 3.58, 4.3 and 1.9 times its woken current at the trip (wake at tt,
+runs at 3.61, 4.30 and 1.90 times its woken current at the trip (this landing's signoff run at tt,
 ss_cold and ff_hot, 2026-12-25), and the wake is the amplifier's recovery
 from that overdrive. A start-up that lands the core at its operating point
 was built on a development branch in four rounds, after the review of

@@ -488,7 +488,7 @@ it and the run that covers it.
      - The ±25% current window at the landing is about ±40 mV of vg at tt but only -31/+27 mV at ss_cold and -77/+70 mV at ff_hot. A stand-in comparator (12/6 um pair, one vg unit as tail) decided in 64 ns at tt and 115 ns at ss, 2.7 V, -40 C with vg moving at 1 V/us, while VA - VB crossed zero 22 to 36 mV of vg early, so the stop landed at 1.16 times the woken current at tt and 1.80 at ss_cold; 3 sigma of offset adds 18 mV of vg at -40 C.
      - fatal
      - The finish became a transconductor on VA and VB that holds vg at the balance (the review's own alternative), so the landing does not depend on a decision's delay; the latch records the balance at 0.9 of the pair's VB-side current.
-     - wake, trip_core_ratio (a project row, 0.75 to 1.25): the second cut, which is what landed, reads 3.58, 4.3 and 1.9 and misses. The landing start-up, built on a development branch (design notes, section 5.6), read 0.99, 0.91, 0.86 and 0.80 at ff, 2.7 V, but did not land.
+     - wake, trip_core_ratio (a project row, 0.75 to 1.25): the second cut, which is what landed, reads 3.61, 4.30 and 1.90 and misses. The landing start-up, built on a development branch (design notes, section 5.6), read 0.99, 0.91, 0.86 and 0.80 at ff, 2.7 V, but did not land.
    * - V2
      - An NMOS finisher gated from EN gives 4.5 to 18.8 uA over the corners, about 2 V/us at ss, 3.6 V, -40 C, where the stop landed 2.75 times past.
      - serious

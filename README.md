@@ -247,8 +247,8 @@ The project is laid out as follows.
 
 ## 7 Open items
 
-The wake is not yet a landing. The start-up trips with the core at 3.58,
-4.3 and 1.9 times its woken current (trip_core_ratio), and the wake is the
+The wake is not yet a landing. The start-up trips with the core at 3.61,
+4.30 and 1.90 times its woken current (trip_core_ratio), and the wake is the
 amplifier's recovery from that overdrive, set by the core loop's 0.20 MHz
 crossover. A start-up that lands the core at its operating point and faster
 core loops were built on development branches and did not land, because
