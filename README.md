@@ -199,11 +199,11 @@ goes no lower than 0.05 V below VSS at any corner. The core overshoots after
 the trip (Vbg reaches 2.53 V at 0.21 us), falls back to about 0.75 V near
 2.2 us while the core loop recovers, and settles at 1.2 V (development copy
 of the wake bench at tt, 2026-12-25, on the circuit before the output
-mirror's power-down change, which acts only with EN low). Io stays near zero
+mirror's power-down change, whose devices conduct only with EN low). Io stays near zero
 until 0.57 us, when the output path turns on and Io steps to 11.8 uA at
 0.62 us; from there it follows TOP: it dips to 9.7 uA at 2.2 us, peaks at
 16.7 uA (5.4% over its final value) at 4.5 us, and is within 2% of 15.84 uA
-from 5.84 us (``make plots`` on this landing, 2026-12-25). The core loop's
+from 5.84 us (`make plots` on this landing, 2026-12-25). The core loop's
 crossover near 0.20 MHz sets this time.
 
 The latch's arm-side pull-up is far stronger than its trip-side pull-up, so a
