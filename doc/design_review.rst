@@ -242,6 +242,12 @@ is ff, 2.7 V, 125 C.
      - The equalizer is gone. The README's operation section was written from the second cut's wake waveform at tt, plotted from a development copy of the wake bench.
      - the wake waveform at tt
      - The README's operation section describes the second cut as the tt waveform shows it, with D1's dip to -0.024 V and the core's overshoot after the trip.
+   * - C11
+     - EN's drive was unnamed: a slow ramp can leave Io low long after, and a faster edge enlarges the disable pulse.
+     - minor
+     - Documents ask for a logic edge, naming the benches' 10 ns edge.
+     - none
+     - Not run; words only.
 
 5 Review of the change to the gate line and start-up
 ====================================================
