@@ -127,7 +127,7 @@ The IP has the following pins. Logic inputs swing between VSS and VDD.
 |---|---|---|
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | supply | ground and substrate |
-| EN | input | high: on; low: every block off, no current path; driven by a logic gate; every figure is for the benches' 10 ns edge |
+| EN | input | high: on; low: every block off, no current path; driven by a logic gate; figures taken on an EN edge are for the benches' 10 ns edge |
 | TRIM0..TRIM3 | input | static trim code; Io rises 1.97% a code |
 | IOUT | output | 16 uA sourced into a load at 0.7 to 1.5 V |
 
@@ -269,9 +269,9 @@ rises 5.7% above its woken value when EN falls (with the benches' 10 ns EN
 edge; a faster edge, such as a logic gate's, gives a larger pulse). At the
 slow crossing with resistors and capacitors low, Io overshoots by 20.1% at
 wake. Three findings of the review of the second cut's start-up are still
-open. Each is a row of `signoff/pending` with its reason. The .noise estimate of Io noise misses its 10 pA/rtHz
-stretch row at every corner, mostly from the core's pnp flicker noise and
-the error amplifier.
+open. Each is a row of `signoff/pending` with its reason. The .noise
+estimate of Io noise misses its 10 pA/rtHz stretch row at every corner,
+mostly from the core's pnp flicker noise and the error amplifier.
 
 ## 8 Drawn core
 
